@@ -1,0 +1,31 @@
+# PRODAZ build
+PYTHON ?= python3
+XSCHEM ?= xschem
+BUILD := build
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
+
+.PHONY: all netlists rtl test clean signoff
+
+all: netlists rtl
+
+# xschem leaf netlists, each a .subckt of its own
+$(BUILD)/xschem/%.spice: xschem/%.sch xschemrc
+	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
+	$(XSCHEM) -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(BUILD)/xschem -N $*.spice $< >$(BUILD)/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; cat $(BUILD)/xschem/$*.log; exit 1; }
+
+netlists: $(NETLISTS)
+
+include rtl/rtl.mk
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/droop.toml
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,2 @@
+# sequencer builds (filled in with the sequencer)
+rtl:
