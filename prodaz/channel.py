@@ -61,6 +61,10 @@ def cycles(waves):
     time = waves["time"]
     supply = float(np.max(waves["vdd"]))
     starts = crossings(time, waves["aza"], supply / 2, 1)
+
+    # AZA stays high through reset and the warm-up cycle, so skip to the first whole cycle
+    while len(starts) > 1 and not 9.0e-9 < starts[1] - starts[0] < 11.0e-9:
+        starts = starts[1:]
     if len(starts) < 3:
         raise WaveError(f"only {len(starts)} cycles in the record")
     seen = rail(waves)
@@ -71,10 +75,10 @@ def cycles(waves):
         if not 9.0e-9 < end - start < 11.0e-9:
             raise WaveError(f"cycle {index} lasts {(end - start) * 1e9:.2f} ns")
 
-        # Read the applied mode and the rail over the whole cycle
+        # Read the applied mode and the rail up to the capture; a new code may follow it
         code = applied_code(waves, start + 0.5e-9, supply)
-        if applied_code(waves, end - 0.3e-9, supply) != code:
-            raise WaveError(f"SEL moved inside cycle {index}")
+        if applied_code(waves, start + 8.6e-9, supply) != code:
+            raise WaveError(f"SEL moved before the capture in cycle {index}")
         test = logic_at(time, waves["testsel"], start + 0.5e-9, supply)
         inside = (time >= start) & (time <= start + 8.75e-9)
         mode = (code, test)

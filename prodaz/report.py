@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import threshold
-from .channel import applied_code, cycles, false_flags, flag_latency, rail, wrong_decisions
+from . import DIVIDER_RATIO, tap_voltage, threshold
+from .channel import cycles, false_flags, flag_latency, rail, wrong_decisions
 from .waves import WaveError, crossings, read_wrdata
 
 
@@ -23,7 +23,8 @@ def run_folder():
 
 
 def channel(folder):
-    cycle_list = cycles(read_wrdata(folder / "channel.txt"))
+    waves = read_wrdata(folder / "record.txt")
+    cycle_list = cycles(waves)
     counted, wrong = wrong_decisions(cycle_list)
     for cycle in wrong:
         print(f"wrong decision in cycle {cycle.index} at {cycle.start * 1e9:.2f} ns: "
@@ -32,6 +33,11 @@ def channel(folder):
         raise WaveError(f"only {counted} decisions were counted")
     print(f"decisions = {counted}")
     print(f"wrong_decisions = {len(wrong)}")
+    if "gp" in waves and "gn" in waves:
+        highest = max(np.max(waves["gp"]), np.max(waves["gn"]))
+        # Room left below VDDA + 0.2 V, the gates' limit with the rail anywhere from 0 V to 1.32 V
+        print(f"gate_highest_v = {highest:.4f}")
+        print(f"gate_room_mv = {(np.max(waves['vdd']) + 0.2 - highest) * 1e3:.1f}")
 
 
 def applied_threshold(waves, cycle_list):
@@ -53,7 +59,7 @@ def droop_steps(waves, cycle_list):
 
 
 def flag(folder):
-    waves = read_wrdata(folder / "flag.txt")
+    waves = read_wrdata(folder / "record.txt")
     cycle_list = cycles(waves)
     supply = float(np.max(waves["vdd"]))
     steps = droop_steps(waves, cycle_list)
@@ -88,7 +94,54 @@ def startup(folder):
     print(f"live_cycles = {live:.3f}")
 
 
-BENCHES = {"channel": channel, "flag": flag, "startup": startup}
+# Times in a cycle: FB opens at 3.75 ns, the strobe falls at 7.5 ns
+FEEDBACK_OPEN_NS = 3.7
+BEFORE_STROBE_NS = 7.4
+
+
+def trips(folder):
+    """Trip point of each code from the preamp output at 3 mV either side, checked by DEC."""
+    waves = read_wrdata(folder / "record.txt")
+    cycle_list = cycles(waves)
+    time = waves["time"]
+    worst_error, worst_residue = 0.0, 0.0
+
+    for code in range(16):
+        limit = threshold(code)
+        near = [cycle for cycle in cycle_list if cycle.code == code and not cycle.changed
+                and cycle.stable and abs(cycle.rail_low - limit) < 5e-3]
+        below = [cycle for cycle in near if cycle.rail_low < limit]
+        above = [cycle for cycle in near if cycle.rail_low > limit]
+        if not below or not above:
+            raise WaveError(f"code {code}: no settled cycle below and above the threshold")
+        pair = (below[-1], above[-1])
+
+        # Zero of the preamp output between the two levels
+        levels = [cycle.rail_low for cycle in pair]
+        outputs = [np.interp(cycle.start + BEFORE_STROBE_NS * 1e-9, time, waves["out"]) for cycle in pair]
+        slope = (outputs[1] - outputs[0]) / (levels[1] - levels[0])
+        trip = levels[0] - outputs[0] / slope
+        if [cycle.dec for cycle in pair] != [1, 0]:
+            raise WaveError(f"code {code}: DEC {pair[0].dec}, {pair[1].dec} at 3 mV below and above")
+        if not levels[0] <= trip <= levels[1]:
+            raise WaveError(f"code {code}: the preamp output does not cross zero between the levels")
+        error = (trip - limit) * 1e3
+        worst_error = max(worst_error, abs(error))
+
+        # Plates against the ideal tap and divided rail when FB opens
+        for cycle in pair:
+            at = cycle.start + FEEDBACK_OPEN_NS * 1e-9
+            tap = tap_voltage(code) * np.interp(at, time, waves["vref"]) / 1.05
+            signal = DIVIDER_RATIO * np.interp(at, time, waves["vmon"])
+            residue = max(abs(np.interp(at, time, waves["bp"]) - tap), abs(np.interp(at, time, waves["bn"]) - signal))
+            worst_residue = max(worst_residue, residue * 1e3)
+        print(f"code {code}: trip {trip:.5f} V, error {error:+.3f} mV")
+
+    print(f"settling_mv = {worst_residue:.4f}")
+    print(f"worst_error_mv = {worst_error:.4f}")
+
+
+BENCHES = {"channel": channel, "flag": flag, "startup": startup, "trips": trips}
 
 
 def main(argv):

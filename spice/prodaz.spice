@@ -25,3 +25,13 @@ xsequencer CLK RST_N CODE0 CODE1 CODE2 CODE3 TEST AZ_DIS DEC_IN FB_I FIX_I AZA_I
 + SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
 + TESTSEL FLAG DEC VDDD VSS sequencer
 .ends prodaz
+
+* whole channel with the sequencer's gate netlist on standard-cell transistors
+.subckt prodaz_gates VDDA VDDD VSS VMON PAD VREF IBIAS CLK RST_N CODE0 CODE1 CODE2 CODE3 TEST AZ_DIS FLAG DEC
+xanalog VMON PAD VREF IBIAS FB_I FIX_I AZA_I CMP_I RST_I
++ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
++ TESTSEL DEC_IN VDDA VDDD VSS prodaz_analog
+xsequencer CLK RST_N CODE0 CODE1 CODE2 CODE3 TEST AZ_DIS DEC_IN FB_I FIX_I AZA_I CMP_I RST_I
++ SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15
++ TESTSEL FLAG DEC VDDD VSS sequencer_gates
+.ends prodaz_gates

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from prodaz import report
+from prodaz import DIVIDER_RATIO, report, tap_voltage, threshold
 from prodaz.waves import WaveError, read_wrdata
 from records import VDD, record, write_wrdata
 
@@ -20,7 +20,7 @@ def test_flag_latency_and_false_flags(tmp_path, capsys):
     rails = [0.86, 0.86, 0.86, 0.82, 0.82, 0.82, 0.86, 0.86, 0.86]
     decs = [0, 0, 0, 1, 1, 1, 0, 0, 0]
     flags = [0, 0, 0, 0, 1, 1, 0, 0, 1]
-    write_wrdata(tmp_path / "flag.txt", record(rails, [0] * 9, decs, flags))
+    write_wrdata(tmp_path / "record.txt", record(rails, [0] * 9, decs, flags))
     report.flag(tmp_path)
     values = figures(capsys.readouterr().out)
     assert values["latency_cycles"] == pytest.approx(1.875, abs=0.01)
@@ -28,13 +28,13 @@ def test_flag_latency_and_false_flags(tmp_path, capsys):
 
 
 def test_flag_without_a_droop_fails(tmp_path):
-    write_wrdata(tmp_path / "flag.txt", record([0.9] * 4, [0] * 4, [0] * 4, [0] * 4))
+    write_wrdata(tmp_path / "record.txt", record([0.9] * 4, [0] * 4, [0] * 4, [0] * 4))
     with pytest.raises(WaveError, match="never stepped"):
         report.flag(tmp_path)
 
 
 def test_flag_that_never_rises_fails(tmp_path):
-    write_wrdata(tmp_path / "flag.txt", record([0.9, 0.8, 0.8, 0.8], [0] * 4, [0, 1, 1, 1], [0] * 4))
+    write_wrdata(tmp_path / "record.txt", record([0.9, 0.8, 0.8, 0.8], [0] * 4, [0, 1, 1, 1], [0] * 4))
     with pytest.raises(WaveError, match="never rose"):
         report.flag(tmp_path)
 
@@ -43,20 +43,20 @@ def test_channel_counts_wrong_decisions(tmp_path, capsys):
     rails = [0.86, 0.82] * 12
     decs = [0, 1] * 12
     decs[5] = 0
-    write_wrdata(tmp_path / "channel.txt", record(rails, [0] * 24, decs, [0] * 24))
+    write_wrdata(tmp_path / "record.txt", record(rails, [0] * 24, decs, [0] * 24))
     report.channel(tmp_path)
     values = figures(capsys.readouterr().out)
     assert values == {"decisions": 24, "wrong_decisions": 1}
 
 
 def test_channel_with_too_few_decisions_fails(tmp_path):
-    write_wrdata(tmp_path / "channel.txt", record([0.86] * 5, [0] * 5, [0] * 5, [0] * 5))
+    write_wrdata(tmp_path / "record.txt", record([0.86] * 5, [0] * 5, [0] * 5, [0] * 5))
     with pytest.raises(WaveError, match="only 5"):
         report.channel(tmp_path)
 
 
 def test_garbled_record_fails(tmp_path):
-    path = tmp_path / "channel.txt"
+    path = tmp_path / "record.txt"
     path.write_text("time v(a)\n0.0 1.0\n1e-9 nonsense\n")
     with pytest.raises(WaveError):
         read_wrdata(path)
@@ -84,3 +84,42 @@ def test_main_fails_without_a_run_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert report.main(["flag"]) == 1
     assert report.main(["nothing"]) == 2
+
+
+def trip_record(shift_mv, residue=0.0, swap=False):
+    """Four cycles a code: the new code parked above, then 3 mV below and above its threshold."""
+    rails, codes, decs = [], [], []
+    for code in range(16):
+        limit = threshold(code)
+        rails += [limit + 0.03, limit + 0.03, limit - 0.003, limit + 0.003]
+        codes += [code] * 4
+        decs += [0, 0, 0, 1] if swap else [0, 0, 1, 0]
+    waves = record(rails, codes, decs, [0] * len(rails))
+    trip = np.array([threshold(code) + shift_mv.get(code, 0.0) * 1e-3 for code in range(16)])
+    index = np.clip(np.floor(waves["time"] / 10e-9 + 1e-9).astype(int) - 1, 0, len(rails) - 1)
+    code_now = np.array(codes)[index]
+    waves["out"] = 5.0 * (waves["vmon"] - trip[code_now])
+    waves["vref"] = np.full(waves["time"].shape, 1.05)
+    waves["bp"] = np.array([tap_voltage(code) for code in range(16)])[code_now] + residue
+    waves["bn"] = DIVIDER_RATIO * waves["vmon"]
+    return waves
+
+
+def test_trips_worst_error_and_settling(tmp_path, capsys):
+    write_wrdata(tmp_path / "record.txt", trip_record({5: 1.2, 9: -1.7}, residue=0.15e-3))
+    report.trips(tmp_path)
+    values = figures(capsys.readouterr().out)
+    assert values["worst_error_mv"] == pytest.approx(1.7, abs=1e-3)
+    assert values["settling_mv"] == pytest.approx(0.15, abs=1e-3)
+
+
+def test_trips_refuse_swapped_decisions(tmp_path):
+    write_wrdata(tmp_path / "record.txt", trip_record({}, swap=True))
+    with pytest.raises(WaveError, match="DEC"):
+        report.trips(tmp_path)
+
+
+def test_trips_refuse_a_trip_outside_the_window(tmp_path):
+    write_wrdata(tmp_path / "record.txt", trip_record({3: 4.0}))
+    with pytest.raises(WaveError, match="zero"):
+        report.trips(tmp_path)

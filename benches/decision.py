@@ -1,0 +1,59 @@
+# Decision time at 1 mV beyond the trip point, with a 45% high clock
+import sys
+from pathlib import Path
+
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from prodaz import DIVIDER_RATIO, tap_voltage  # noqa: E402
+from prodaz.corebench import CoreBench  # noqa: E402
+from prodaz.ngspice import SimulationError  # noqa: E402
+from prodaz.phases import capture_ns, compare_start_ns  # noqa: E402
+from prodaz.search import find_trip  # noqa: E402
+from prodaz.trip import TripError  # noqa: E402
+from prodaz.waves import WaveError, crossings  # noqa: E402
+
+CODE = 0
+DUTY = 0.45
+OVERDRIVE = 1e-3 * DIVIDER_RATIO
+FAR = 20e-3
+
+
+def main():
+    vth = tap_voltage(CODE)
+    bench = CoreBench("decision", vth, duty=DUTY)
+    result = find_trip(bench.run, centre=vth, spread=3e-3, step=0.2e-3)
+    trip = result["trip"]
+    print(f"trip {trip:.6f} V at code {CODE}, clock {DUTY:.0%} high", flush=True)
+
+    # Each 1 mV decision follows a far one of the other sign, so DEC must move
+    levels = [trip + FAR, trip - OVERDRIVE, trip - FAR, trip + OVERDRIVE]
+    decisions, _ = bench.run(levels)
+    if list(decisions) != [0, 1, 1, 0]:
+        raise TripError(f"decisions {list(decisions)} at trip + 20, - 1, - 20, + 1 mV")
+
+    waves = bench.history[-1]
+    supply = float(bench.vdd)
+    times = []
+    for index, direction in ((1, 1), (3, -1)):
+        origin = 10.0 * (index + 1)
+        start = (origin + compare_start_ns(DUTY)) * 1e-9
+        moves = crossings(waves["time"], waves["dec"], supply / 2, direction)
+        moves = moves[(moves > start) & (moves < start + 4e-9)]
+        if not len(moves):
+            raise WaveError(f"DEC did not move in cycle {index + 1}")
+        times.append((moves[0] - start) * 1e9)
+
+    margin = capture_ns(DUTY) - compare_start_ns(DUTY) - max(times)
+    print(f"decision_below_ns = {times[0]:.4f}")
+    print(f"decision_above_ns = {times[1]:.4f}")
+    print(f"capture_margin_ns = {margin:.4f}")
+    print(f"decision_ns = {max(times):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, TripError, WaveError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+# Write benches/trips.sp, the 16-code trip bench
+from pathlib import Path
+
+START_NS = 30.0
+BLOCK_NS = 80.0
+OFFSET = 0.003
+PARK = 0.030
+
+
+def pwl(points):
+    """PWL text from (ns, value) pairs, four to a line."""
+    items = [f"{time:g}n {value}" for time, value in points]
+    rows = [" ".join(items[index:index + 4]) for index in range(0, len(items), 4)]
+    return "pwl(" + "\n+ ".join(rows) + ")"
+
+
+def main():
+    rail = [(0.0, "0.8700")]
+    bits = [[(0.0, "0")] for _ in range(4)]
+    for code in range(16):
+        begin = START_NS + BLOCK_NS * code
+        limit = 0.84 + 0.02 * code
+
+        # Park the rail above while the new code is applied, then step below and above
+        levels = [(0.0, limit + PARK), (40.0, limit - OFFSET), (60.0, limit + OFFSET)]
+        for at, level in levels:
+            rail += [(begin + at, rail[-1][1]), (begin + at + 0.1, f"{level:.4f}")]
+
+        # Set the code pins at the start of the block
+        for bit in range(4):
+            level = "{vddd}" if code >> bit & 1 else "0"
+            if level != bits[bit][-1][1]:
+                bits[bit] += [(begin, bits[bit][-1][1]), (begin + 0.1, level)]
+
+    stop = START_NS + BLOCK_NS * 16
+    text = [
+        "* PRODAZ trip points of all 16 codes in one transient",
+        "* Written by benches/gen_trips.py; edit the script, not this deck.",
+        ".include $ROOT/spice/core.spice",
+        ".include $ROOT/spice/prodaz.spice",
+        ".include $ROOT/spice/sequencer.spice",
+        ".include $ROOT/benches/harness.spice",
+        "",
+        "* supplies",
+        "vdda vdda_s 0 {vdd}",
+        "rdda vdda_s vdda 0.5",
+        "vddd vddd_s 0 {vddd}",
+        "rddd vddd_s vddd 0.5",
+        "",
+        f"* each code for {BLOCK_NS:g} ns: rail {PARK * 1e3:g} mV above while the code is applied,"
+        f" then {OFFSET * 1e3:g} mV below and above",
+        f"vmon vmon_s 0 {pwl(rail)}",
+        "vpad pad_s 0 0",
+        "",
+        "* pins",
+        "vrst rst_n_s 0 pwl(0 0 22n 0 22.1n {vddd})",
+    ]
+    text += [f"vcode{bit} code{bit}_s 0 {pwl(bits[bit])}" for bit in range(4)]
+    text += [
+        "vtest test_s 0 0",
+        "vazdis az_dis_s 0 0",
+        "",
+        "xdut vdda vddd 0 vmon pad vref ibias clk rst_n code0 code1 code2 code3 test az_dis flag dec prodaz",
+        "",
+        f".tran 100p {stop:g}n",
+        ".include $ROOT/benches/record.spice",
+        ".end",
+    ]
+    Path(__file__).with_name("trips.sp").write_text("\n".join(text) + "\n")
+
+
+if __name__ == "__main__":
+    main()
