@@ -21,7 +21,7 @@ netlists: $(NETLISTS)
 
 include rtl/rtl.mk
 
-test: all
+test: all sequencer-tb sequencer-gates-tb
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -29,14 +29,16 @@ def main():
     alpha = (normal.gate_step(0, 1) - normal.gate_step(0, 0)) / (2 * 2 * SPREAD)
     gain = result["slope"] / (2 * alpha)
 
-    # Raw trip with AZ_DIS: it must move by the offset that auto-zero stored on the gates
+    # Raw trip with AZ_DIS: it must move by the offset that auto-zero stored on the gates,
+    # so the raw search is centred where that offset puts it
+    stored = 0.5 * (normal.stored(0, 0) + normal.stored(0, 1))
+    expected = stored / (2 * alpha)
+    centre = result["estimate"] + expected
     raw = CoreBench("raw", vth, raw=True)
-    levels = [vth - SPREAD, vth + SPREAD]
+    levels = [centre - SPREAD, centre + SPREAD]
     _, outputs = raw.run(levels)
     raw_trip, _ = linear_estimate(levels, outputs)
-    stored = 0.5 * (normal.stored(0, 0) + normal.stored(0, 1))
     moved = raw_trip - result["estimate"]
-    expected = stored / (2 * alpha)
 
     print(f"alpha = {alpha:.4f}")
     print(f"gain = {gain:.3f}")

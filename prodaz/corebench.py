@@ -126,9 +126,9 @@ class CoreBench(PhaseBench):
     def fixture(self, levels_pwl):
         return [
             f"vth vth_source 0 {self.vth:.7f}",
-            f"xrth vth_source vth rppd w=1u l={rppd_length(self.r_threshold):.3f}u b=0 m=1",
+            f"xrth vth_source vth 0 rppd w=1u l={rppd_length(self.r_threshold):.3f}u b=0 m=1",
             f"vsig vsig_source 0 {levels_pwl}",
-            f"xrsig vsig_source vsig rppd w=1u l={rppd_length(self.r_signal):.3f}u b=0 m=1",
+            f"xrsig vsig_source vsig 0 rppd w=1u l={rppd_length(self.r_signal):.3f}u b=0 m=1",
             "xcore vth vsig ibias fb_i fix_i aza_i cmp_i rst_i dec vdda vddd 0 core",
         ]
 
