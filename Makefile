@@ -6,7 +6,7 @@ BUILD := build
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists rtl test clean signoff
+.PHONY: all netlists rtl test clean signoff channel
 
 all: netlists rtl
 
@@ -29,3 +29,8 @@ signoff: all
 
 clean:
 	rm -rf $(BUILD)
+
+# Whole channel at typical, with its decisions and FLAG listed
+channel: all
+	signoff sim signoff/droop.toml channel --corner tt
+	$(PYTHON) -m prodaz.listing $(BUILD)/signoff/droop.sim.channel/spec/channel/tt/record.txt

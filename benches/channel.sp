@@ -9,6 +9,7 @@ vdda vdda_s 0 {vdd}
 rdda vdda_s vdda 0.5
 vddd vddd_s 0 {vddd}
 rddd vddd_s vddd 0.5
+vref vref_s 0 1.05
 
 * rail: code 7 above and below, code 0 above, below and deep droop, code 15 with the rail at
 * 0 V, 1.32 V, below and above, test mode at code 0, raw offset at code 7, then 1.32 V at code 0

@@ -20,6 +20,7 @@ vdda vdda_s 0 {vdd}
 rdda vdda_s vdda 0.5
 vddd vddd_s 0 {vddd}
 rddd vddd_s vddd 0.5
+vref vref_s 0 1.05
 
 * rail steps 20 mV down at three phases of the 10 ns grid, each followed by a recovery
 vmon vmon_s 0 pwl(0 {above} 83.8n {above} 83.9n {below} 140n {below} 140.1n {above}

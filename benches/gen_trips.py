@@ -47,6 +47,7 @@ def main():
         "rdda vdda_s vdda 0.5",
         "vddd vddd_s 0 {vddd}",
         "rddd vddd_s vddd 0.5",
+        "vref vref_s 0 1.05",
         "",
         f"* each code for {BLOCK_NS:g} ns: rail {PARK * 1e3:g} mV above while the code is applied,"
         f" then {OFFSET * 1e3:g} mV below and above",

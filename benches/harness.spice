@@ -1,7 +1,6 @@
 * PRODAZ bench harness
 
-* bench reference and bias current
-vref vref_s 0 1.05
+* bench reference at its pin, bias current
 rref vref_s vref 10
 ibias vdda ibias 10u
 

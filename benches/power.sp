@@ -7,6 +7,7 @@
 * supplies, each measured on its own source
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
+vref vref_s 0 1.05
 
 * rail 20 mV above code 7, deciding every cycle
 vmon vmon_s 0 1.00

@@ -1,38 +1,31 @@
-* PRODAZ start-up, rail above and below from power-up, and the pins before VDDA
+* PRODAZ start-up: power-up with the rail above, then a power cycle with the rail below
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/prodaz.spice
 .include $ROOT/spice/sequencer.spice
+.include $ROOT/benches/harness.spice
 
-* supplies ramp in 30 ns, the rail and reference follow, reset is released at 100 ns
-vdda vdda_s 0 pwl(0 0 10n 0 40n {vdd})
+* The co-simulator hosts one sequencer a run, so both cases share one channel in one transient.
+* First power-up: supplies ramp in 30 ns, rail 20 mV above code 0, reset released at 100 ns.
+* Power cycle: reset at 200 ns, everything off by 240 ns, CODE = 15 set while the supplies are
+* down and held through reset, supplies back by 290 ns, rail 20 mV below code 15, release at 350 ns.
+vdda vdda_s 0 pwl(0 0 10n 0 40n {vdd} 210n {vdd} 240n 0 260n 0 290n {vdd})
 rdda vdda_s vdda 0.5
-vddd vddd_s 0 pwl(0 0 10n 0 40n {vddd})
+vddd vddd_s 0 pwl(0 0 10n 0 40n {vddd} 210n {vddd} 240n 0 260n 0 290n {vddd})
 rddd vddd_s vddd 0.5
-vref vref_s 0 pwl(0 0 40n 0 60n 1.05)
-rref vref_s vref 10
-vclk clk_s 0 pulse(0 {vddd} 0 50p 50p 1.2n 2.5n)
-rclk clk_s clk 50
-vrst rst_n_s 0 pwl(0 0 100n 0 100.1n {vddd})
-rrst rst_n_s rst_n 100
-vlow low 0 0
-vhigh high_s 0 pwl(0 0 10n 0 40n {vddd})
-rhigh high_s high 100
+vmon vmon_s 0 pwl(0 0 40n 0 60n 0.86 200n 0.86 210n 0 290n 0 310n 1.12)
+vref vref_s 0 pwl(0 0 40n 0 60n 1.05 200n 1.05 210n 0 290n 0 310n 1.05)
+vpad pad_s 0 0
+vrst rst_n_s 0 pwl(0 0 100n 0 100.1n {vddd} 200n {vddd} 200.1n 0 350n 0 350.1n {vddd})
+vcode0 code0_s 0 pwl(0 0 250n 0 250.1n {vddd})
+vcode1 code1_s 0 pwl(0 0 250n 0 250.1n {vddd})
+vcode2 code2_s 0 pwl(0 0 250n 0 250.1n {vddd})
+vcode3 code3_s 0 pwl(0 0 250n 0 250.1n {vddd})
+vtest test_s 0 0
+vazdis az_dis_s 0 0
 
-* rail 20 mV above code 0
-vabove above_s 0 pwl(0 0 40n 0 60n 0.86)
-rabove above_s vmon_above 5
-ibias_above vdda ibias_above 10u
-xabove vdda vddd 0 vmon_above low vref ibias_above clk rst_n low low low low low low flag_above dec_above prodaz
-cflag_above flag_above 0 20f
+xdut vdda vddd 0 vmon pad vref ibias clk rst_n code0 code1 code2 code3 test az_dis flag dec prodaz
 
-* rail 20 mV below code 15, CODE held at 15 through reset
-vbelow below_s 0 pwl(0 0 40n 0 60n 1.12)
-rbelow below_s vmon_below 5
-ibias_below vdda ibias_below 10u
-xbelow vdda vddd 0 vmon_below low vref ibias_below clk rst_n high high high high low low flag_below dec_below prodaz
-cflag_below flag_below 0 20f
-
-* analog channel with the rail and reference up while VDDA and VDDD are still 0
+* Analog channel with the rail and reference up while VDDA and VDDD are still 0
 vdead dead 0 0
 vref_early ref_early 0 1.05
 vmon_early mon_early 0 1.32
@@ -40,22 +33,20 @@ xearly mon_early dead ref_early dead dead dead dead dead dead
 + dead dead dead dead dead dead dead dead dead dead dead dead dead dead dead dead
 + dead dead_dec dead dead dead prodaz_analog
 
-* The rail sits 20 mV or more from every threshold here, so the default tolerance is kept
-* for speed in place of the trip searches' 1e-4.
+* The rail sits 20 mV from the threshold here, so the default tolerance is kept for speed
+* in place of the trip searches' 1e-4.
 .option reltol=1e-3
-.tran 100p 200n
+.tran 100p 420n
 .control
 set wr_singlescale
 set wr_vecnames
 run
 let vdd = v(vdda)
 let rst_n = v(rst_n)
-let flag = v(flag_above)
-wrdata startup_above.txt vdd rst_n flag
-let flag = v(flag_below)
-wrdata startup_below.txt vdd rst_n flag
-meas tran injected_vref avg i(vref_early) from=10n to=200n
-meas tran injected_vmon avg i(vmon_early) from=10n to=200n
+let flag = v(flag)
+wrdata startup.txt vdd rst_n flag
+meas tran injected_vref avg i(vref_early) from=10n to=420n
+meas tran injected_vmon avg i(vmon_early) from=10n to=420n
 let injected = -(injected_vref + injected_vmon) * 1e6
 echo "injected_ua = $&injected"
 .endc

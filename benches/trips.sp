@@ -10,6 +10,7 @@ vdda vdda_s 0 {vdd}
 rdda vdda_s vdda 0.5
 vddd vddd_s 0 {vddd}
 rddd vddd_s vddd 0.5
+vref vref_s 0 1.05
 
 * each code for 80 ns: rail 30 mV above while the code is applied, then 3 mV below and above
 vmon vmon_s 0 pwl(0n 0.8700 30n 0.8700 30.1n 0.8700 70n 0.8700

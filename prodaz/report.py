@@ -77,20 +77,25 @@ def flag(folder):
 
 
 def startup(folder):
-    above = read_wrdata(folder / "startup_above.txt")
-    below = read_wrdata(folder / "startup_below.txt")
-    supply = float(np.max(above["vdd"]))
+    """Two power-ups in one record: the rail above, then a power cycle with the rail below."""
+    waves = read_wrdata(folder / "startup.txt")
+    time, flag_wave = waves["time"], waves["flag"]
+    supply = float(np.max(waves["vdd"]))
+    releases = crossings(time, waves["rst_n"], supply / 2, 1)
+    resets = crossings(time, waves["rst_n"], supply / 2, -1)
+    if len(releases) != 2 or len(resets) != 1 or not releases[0] < resets[0] < releases[1]:
+        raise WaveError(f"expected release, reset, release; saw {len(releases)} releases and {len(resets)} resets")
 
-    # Every rise of FLAG with the rail above, from power-up on, is false
-    rises = crossings(above["time"], above["flag"], supply / 2, 1)
-    for at in rises:
+    # Every rise of FLAG in the first power-up, with the rail above, is false
+    rises = crossings(time, flag_wave, supply / 2, 1)
+    false = rises[rises < resets[0]]
+    for at in false:
         print(f"false flag at {at * 1e9:.2f} ns")
+    if float(np.interp(resets[0], time, flag_wave)) > supply / 2:
+        raise WaveError("FLAG is high when the first case ends")
 
-    release = crossings(below["time"], below["rst_n"], supply / 2, 1)
-    if len(release) != 1:
-        raise WaveError(f"{len(release)} reset releases in the record")
-    live = flag_latency(below["time"], below["flag"], supply, release[0])
-    print(f"false_flags = {len(rises)}")
+    live = flag_latency(time, flag_wave, supply, releases[1])
+    print(f"false_flags = {len(false)}")
     print(f"live_cycles = {live:.3f}")
 
 

@@ -67,17 +67,35 @@ def test_garbled_record_fails(tmp_path):
         read_wrdata(tmp_path / "missing.txt")
 
 
-def test_startup_counts_from_reset_release(tmp_path, capsys):
-    time = np.arange(0, 100e-9, 0.05e-9)
-    rst_n = np.where(time > 20e-9, VDD, 0.0)
-    above = {"time": time, "vdd": np.full(time.shape, VDD), "rst_n": rst_n, "flag": np.zeros(time.shape)}
-    below = dict(above, flag=np.where(time > 53e-9, VDD, 0.0))
-    write_wrdata(tmp_path / "startup_above.txt", above)
-    write_wrdata(tmp_path / "startup_below.txt", below)
+def startup_record(flag_times):
+    time = np.arange(0, 420e-9, 0.05e-9)
+    rst_n = np.where(((time > 100e-9) & (time < 200e-9)) | (time > 350e-9), VDD, 0.0)
+    flag = np.zeros(time.shape)
+    for begin, end in flag_times:
+        flag[(time > begin) & (time < end)] = VDD
+    return {"time": time, "vdd": np.full(time.shape, VDD), "rst_n": rst_n, "flag": flag}
+
+
+def test_startup_counts_from_the_second_release(tmp_path, capsys):
+    write_wrdata(tmp_path / "startup.txt", startup_record([(383e-9, 420e-9)]))
     report.startup(tmp_path)
     values = figures(capsys.readouterr().out)
     assert values["live_cycles"] == pytest.approx(3.3, abs=0.01)
     assert values["false_flags"] == 0
+
+
+def test_startup_false_flag_in_the_first_case(tmp_path, capsys):
+    write_wrdata(tmp_path / "startup.txt", startup_record([(130e-9, 140e-9), (383e-9, 420e-9)]))
+    report.startup(tmp_path)
+    assert figures(capsys.readouterr().out)["false_flags"] == 1
+
+
+def test_startup_without_the_second_release_fails(tmp_path):
+    waves = startup_record([])
+    waves["rst_n"] = np.where(waves["time"] > 100e-9, VDD, 0.0)
+    write_wrdata(tmp_path / "startup.txt", waves)
+    with pytest.raises(WaveError, match="releases"):
+        report.startup(tmp_path)
 
 
 def test_main_fails_without_a_run_folder(monkeypatch):
@@ -123,3 +141,13 @@ def test_trips_refuse_a_trip_outside_the_window(tmp_path):
     write_wrdata(tmp_path / "record.txt", trip_record({3: 4.0}))
     with pytest.raises(WaveError, match="zero"):
         report.trips(tmp_path)
+
+
+def test_listing_marks_a_wrong_decision(tmp_path, capsys):
+    from prodaz import listing
+    write_wrdata(tmp_path / "record.txt", record([0.86, 0.82, 0.82], [0] * 3, [0, 0, 1], [0] * 3))
+    assert listing.main([str(tmp_path / "record.txt")]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split()[-1] for line in lines[1:]] == ["ok", "WRONG", "ok"]
+    (tmp_path / "bad.txt").write_text("nothing\n")
+    assert listing.main([str(tmp_path / "bad.txt")]) == 1
