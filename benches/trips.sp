@@ -62,6 +62,10 @@ vazdis az_dis_s 0 0
 
 xdut vdda vddd 0 vmon pad vref ibias clk rst_n code0 code1 code2 code3 test az_dis flag dec prodaz
 
+* The co-simulator reports an error, which voids the run, when the solver takes back a
+* step across a digital event, as it did at reltol=1e-4. The trip comes from the preamp
+* output at 3 mV either side, where the default tolerance is well inside the 6 mV limit.
+.option reltol=1e-3
 .tran 100p 1310n
 .include $ROOT/benches/record.spice
 .end

@@ -1,0 +1,73 @@
+* PRODAZ latch offset testbench
+
+.option method=gear reltol=1e-4
+
+* Supplies and bias
+vdda vdda 0 {vdd}
+vbias vbias 0 {vdd}
+ibias vbias ibias 10u
+xbias ibias vbn vdda 0 bias
+
+* Slow differential ramp at the preamp output level, 0.5 mV a cycle, through the preamp load resistance
+.param common = {vdd - 0.36}
+vop opsrc 0 pwl(0 {common - 0.01} 810n {common + 0.01025})
+von onsrc 0 pwl(0 {common + 0.01} 810n {common - 0.01025})
+rop opsrc op 10k
+ron onsrc on 10k
+
+* Reset phase on the core's timing, 50 ps edges through 1 kOhm
+vrst rstsrc 0 pulse(0 {vdd} 0.975n 50p 50p 7.45n 10n)
+vrstb rstbsrc 0 pulse({vdd} 0 0.975n 50p 50p 7.45n 10n)
+rrst rstsrc rst 1k
+rrstb rstbsrc rstb 1k
+
+xlatch op on rst rstb vbn dec vdda 0 latch
+cdec dec 0 5f
+
+.save v(dec) v(vdda) v(xlatch.x) v(xlatch.y) i(vdda)
+
+.control
+set num_threads=1
+tran 5p 810n
+echo "latch_offset: transient done"
+meas tran supply find v(vdda) at=1n
+let half = supply/2
+
+* Find the first cycle that reads OP above ON
+let flips = 0
+let trip = 100
+let previous = 1
+let index = 0
+while index lt 81
+  let strobe = 1n + index*10n + 8.75n
+  meas tran level find v(dec) at=$&strobe
+  let got = level gt half
+  if got ne previous
+    let flips = flips + 1
+    let trip = -20 + (index*10 + 8.5)*0.05 - 0.25
+    echo "latch_offset: DEC $&got from cycle $&index"
+  end
+  let previous = got
+  let index = index + 1
+end
+echo "latch_offset: $&flips changes of DEC over the ramp"
+echo "trip_mv = $&trip"
+
+* Regeneration time constant from the growth of X - Y after the first strobe
+let split = v(xlatch.x) - v(xlatch.y)
+meas tran small when split=0.05 rise=1 td=8.5n
+meas tran large when split=0.2 rise=1 td=8.5n
+let tau = (large - small)/log(4)*1e9
+echo "regeneration_tau_ns = $&tau"
+
+* Reset level and supply power
+meas tran reset_level find v(xlatch.x) at=8.4n
+echo "reset_level_v = $&reset_level"
+meas tran current avg i(vdda) from=11n to=801n
+let power = -current*supply*1e6
+echo "power_uw = $&power"
+meas tran dec_peak max v(dec) from=600n to=801n
+echo "latch_offset: highest DEC after the trip $&dec_peak V"
+.endc
+
+.end

@@ -1,0 +1,20 @@
+* PRODAZ comparator core
+
+.subckt core VTH VSIG IBIAS FB_I FIX_I AZA_I CMP_I RST_I DEC VDDA VDDD VSS
+
+* Phase drivers
+xdrivers FB_I FIX_I AZA_I CMP_I RST_I FB FBB FIX FIXB AZA AZAB CMP CMPB RST RSTB VDDD VSS drivers
+
+* Bias line
+xbias IBIAS VBN VDDA VSS bias
+
+* Double sampler on CP and CN
+xsampler VTH VSIG AZA AZAB CMP CMPB GP GN VDDA VSS sampler
+
+* Auto-zeroed preamp
+xpreamp GP GN OP ON FB FBB FIX FIXB VBN VDDA VSS preamp
+
+* Latch and decision register
+xlatch OP ON RST RSTB VBN DEC VDDA VSS latch
+
+.ends core
