@@ -11,7 +11,7 @@ NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 all: netlists rtl
 
 # xschem leaf netlists, each a .subckt of its own
-$(BUILD)/xschem/%.spice: xschem/%.sch xschemrc
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc
 	@mkdir -p $(BUILD)/xschem $(HOME)/.xschem
 	$(XSCHEM) -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o $(BUILD)/xschem -N $*.spice $< >$(BUILD)/xschem/$*.log 2>&1

@@ -25,7 +25,8 @@ vfb fb 0 {vdd}
 vfbb fbb 0 0
 vfix fix 0 0
 vfixb fixb 0 {vdd}
-xpreamp pgp pgn pop pon fb fbb fix fixb vbn vdda 0 preamp
+xpreamp pgp pgn pop pon fix fixb vbn vdda 0 preamp
+xfeedback pon pop pgp pgn fb fbb vdda 0 feedback
 
 .control
 set num_threads=1

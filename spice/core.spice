@@ -11,8 +11,11 @@ xbias IBIAS VBN VDDA VSS bias
 * Double sampler on CP and CN
 xsampler VTH VSIG AZA AZAB CMP CMPB GP GN VDDA VSS sampler
 
-* Auto-zeroed preamp
-xpreamp GP GN OP ON FB FBB FIX FIXB VBN VDDA VSS preamp
+* Preamp: pair, loads, FIX switches and replica, gate clamp
+xpreamp GP GN OP ON FIX FIXB VBN VDDA VSS preamp
+
+* Auto-zero feedback switches, each gate to its own drain
+xfeedback ON OP GP GN FB FBB VDDA VSS feedback
 
 * Latch and decision register
 xlatch OP ON RST RSTB VBN DEC VDDA VSS latch

@@ -7,8 +7,6 @@ E {}
 T {wide pair in moderate inversion for A of 5} -80 80 0 0 0.2 0.2 {}
 T {seven 10 uA units, 70 uA tail} 80 260 0 0 0.2 0.2 {}
 T {10.8 kOhm for A of 5, 0.4 ns with the latch as load} 40 -330 0 0 0.2 0.2 {}
-T {FB, PMOS W for 3 kOhm at ss, 0.7 V} 560 -330 0 0 0.2 0.2 {}
-T {half-size dummies on the gate side} 560 520 0 0 0.2 0.2 {}
 T {FIX, sized as FB to settle in 3.75 ns} 1160 -330 0 0 0.2 0.2 {}
 T {replica half at 10 uA, R scaled by 3.5} 1740 -330 0 0 0.2 0.2 {}
 T {GP-GN clamp, off near the trip point} 2060 80 0 0 0.2 0.2 {}
@@ -17,8 +15,6 @@ C {iopin.sym} -300 -400 0 0 {name=p1 lab=GP}
 C {iopin.sym} -300 -360 0 0 {name=p2 lab=GN}
 C {opin.sym} -300 -320 0 0 {name=p3 lab=OP}
 C {opin.sym} -300 -280 0 0 {name=p4 lab=ON}
-C {ipin.sym} -300 -240 0 0 {name=p5 lab=FB}
-C {ipin.sym} -300 -200 0 0 {name=p6 lab=FBB}
 C {ipin.sym} -300 -160 0 0 {name=p7 lab=FIX}
 C {ipin.sym} -300 -120 0 0 {name=p8 lab=FIXB}
 C {ipin.sym} -300 -80 0 0 {name=p9 lab=VBN}
@@ -45,26 +41,6 @@ C {lab_pin.sym} 0 -220 0 1 {name=l14 lab=ON}
 C {sg13g2_pr/rppd.sym} 300 -250 0 0 {name=R2 w=0.5e-6 l=20.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -280 0 1 {name=l15 lab=VDDA}
 C {lab_pin.sym} 300 -220 0 1 {name=l16 lab=OP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -230 0 1 {name=l17 lab=ON}
-C {lab_pin.sym} 580 -200 0 0 {name=l18 lab=FBB}
-C {lab_pin.sym} 620 -170 0 1 {name=l19 lab=GP}
-C {lab_pin.sym} 620 -200 0 1 {name=l20 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l21 lab=ON}
-C {lab_pin.sym} 580 0 0 0 {name=l22 lab=FB}
-C {lab_pin.sym} 620 30 0 1 {name=l23 lab=GP}
-C {lab_pin.sym} 620 0 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -200 0 0 {name=M6 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -230 0 1 {name=l25 lab=OP}
-C {lab_pin.sym} 880 -200 0 0 {name=l26 lab=FBB}
-C {lab_pin.sym} 920 -170 0 1 {name=l27 lab=GN}
-C {lab_pin.sym} 920 -200 0 1 {name=l28 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 1 {name=l29 lab=OP}
-C {lab_pin.sym} 880 0 0 0 {name=l30 lab=FB}
-C {lab_pin.sym} 920 30 0 1 {name=l31 lab=GN}
-C {lab_pin.sym} 920 0 0 1 {name=l32 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=M8 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 1 {name=l33 lab=VFIX}
 C {lab_pin.sym} 1180 -200 0 0 {name=l34 lab=FIXB}
@@ -117,23 +93,3 @@ C {lab_pin.sym} 2800 -220 0 1 {name=l70 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 3000 -250 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 3000 -280 0 1 {name=l71 lab=VFIX}
 C {lab_pin.sym} 3000 -220 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 250 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 220 0 1 {name=l73 lab=GP}
-C {lab_pin.sym} 580 250 0 0 {name=l74 lab=FB}
-C {lab_pin.sym} 620 280 0 1 {name=l75 lab=GP}
-C {lab_pin.sym} 620 250 0 1 {name=l76 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 450 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 420 0 1 {name=l77 lab=GP}
-C {lab_pin.sym} 580 450 0 0 {name=l78 lab=FBB}
-C {lab_pin.sym} 620 480 0 1 {name=l79 lab=GP}
-C {lab_pin.sym} 620 450 0 1 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 250 0 0 {name=M18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 220 0 1 {name=l81 lab=GN}
-C {lab_pin.sym} 880 250 0 0 {name=l82 lab=FB}
-C {lab_pin.sym} 920 280 0 1 {name=l83 lab=GN}
-C {lab_pin.sym} 920 250 0 1 {name=l84 lab=VDDA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 450 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 420 0 1 {name=l85 lab=GN}
-C {lab_pin.sym} 880 450 0 0 {name=l86 lab=FBB}
-C {lab_pin.sym} 920 480 0 1 {name=l87 lab=GN}
-C {lab_pin.sym} 920 450 0 1 {name=l88 lab=VSS}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 180 100 180 {}
-L 4 -100 -20 -100 180 {}
-L 4 100 -20 100 180 {}
+L 4 -100 140 100 140 {}
+L 4 -100 -20 -100 140 {}
+L 4 100 -20 100 140 {}
 L 4 -120 0 -100 0 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=GP dir=inout}
 T {GP} -95 -6 0 0 0.2 0.2 {}
@@ -24,25 +24,19 @@ L 4 100 20 120 20 {}
 B 5 117.5 17.5 122.5 22.5 {name=ON dir=out}
 T {ON} 95 14 0 1 0.2 0.2 {}
 L 4 -120 40 -100 40 {}
-B 5 -122.5 37.5 -117.5 42.5 {name=FB dir=in}
-T {FB} -95 34 0 0 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=FIX dir=in}
+T {FIX} -95 34 0 0 0.2 0.2 {}
 L 4 -120 60 -100 60 {}
-B 5 -122.5 57.5 -117.5 62.5 {name=FBB dir=in}
-T {FBB} -95 54 0 0 0.2 0.2 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=FIXB dir=in}
+T {FIXB} -95 54 0 0 0.2 0.2 {}
 L 4 -120 80 -100 80 {}
-B 5 -122.5 77.5 -117.5 82.5 {name=FIX dir=in}
-T {FIX} -95 74 0 0 0.2 0.2 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=VBN dir=in}
+T {VBN} -95 74 0 0 0.2 0.2 {}
 L 4 -120 100 -100 100 {}
-B 5 -122.5 97.5 -117.5 102.5 {name=FIXB dir=in}
-T {FIXB} -95 94 0 0 0.2 0.2 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=VDDA dir=inout}
+T {VDDA} -95 94 0 0 0.2 0.2 {}
 L 4 -120 120 -100 120 {}
-B 5 -122.5 117.5 -117.5 122.5 {name=VBN dir=in}
-T {VBN} -95 114 0 0 0.2 0.2 {}
-L 4 -120 140 -100 140 {}
-B 5 -122.5 137.5 -117.5 142.5 {name=VDDA dir=inout}
-T {VDDA} -95 134 0 0 0.2 0.2 {}
-L 4 -120 160 -100 160 {}
-B 5 -122.5 157.5 -117.5 162.5 {name=VSS dir=inout}
-T {VSS} -95 154 0 0 0.2 0.2 {}
-T {@symname} -60 185 0 0 0.2 0.2 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=VSS dir=inout}
+T {VSS} -95 114 0 0 0.2 0.2 {}
+T {@symname} -60 145 0 0 0.2 0.2 {}
 T {@name} -100 -40 0 0 0.2 0.2 {}
