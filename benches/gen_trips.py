@@ -3,7 +3,7 @@
 from pathlib import Path
 
 START_NS = 30.0
-BLOCK_NS = 80.0
+BLOCK_NS = 110.0
 OFFSET = 0.003
 PARK = 0.030
 
@@ -22,8 +22,9 @@ def main():
         begin = START_NS + BLOCK_NS * code
         limit = 0.84 + 0.02 * code
 
-        # Park the rail above while the new code is applied, then step below and above
-        levels = [(0.0, limit + PARK), (40.0, limit - OFFSET), (60.0, limit + OFFSET)]
+        # Park the rail above while the new code is applied, step below and above, then hold
+        # it at the threshold, where the plates' settling residue moves the trip point
+        levels = [(0.0, limit + PARK), (40.0, limit - OFFSET), (60.0, limit + OFFSET), (80.0, limit)]
         for at, level in levels:
             rail += [(begin + at, rail[-1][1]), (begin + at + 0.1, f"{level:.4f}")]
 
@@ -50,7 +51,7 @@ def main():
         "vref vref_s 0 1.05",
         "",
         f"* each code for {BLOCK_NS:g} ns: rail {PARK * 1e3:g} mV above while the code is applied,"
-        f" then {OFFSET * 1e3:g} mV below and above",
+        f" then {OFFSET * 1e3:g} mV below and above, then at the threshold",
         f"vmon vmon_s 0 {pwl(rail)}",
         "vpad pad_s 0 0",
         "",

@@ -109,16 +109,19 @@ def trips(folder):
     waves = read_wrdata(folder / "record.txt")
     cycle_list = cycles(waves)
     time = waves["time"]
-    worst_error, worst_residue = 0.0, 0.0
+    worst_error, worst_residue, worst_offset_residue = 0.0, 0.0, 0.0
 
     for code in range(16):
         limit = threshold(code)
-        near = [cycle for cycle in cycle_list if cycle.code == code and not cycle.changed
-                and cycle.stable and abs(cycle.rail_low - limit) < 5e-3]
+        settled = [cycle for cycle in cycle_list if cycle.code == code and not cycle.changed and cycle.stable]
+        near = [cycle for cycle in settled if 1e-3 < abs(cycle.rail_low - limit) < 5e-3]
+        at_threshold = [cycle for cycle in settled if abs(cycle.rail_low - limit) < 1e-3]
         below = [cycle for cycle in near if cycle.rail_low < limit]
         above = [cycle for cycle in near if cycle.rail_low > limit]
         if not below or not above:
             raise WaveError(f"code {code}: no settled cycle below and above the threshold")
+        if len(at_threshold) < 2:
+            raise WaveError(f"code {code}: fewer than two settled cycles at the threshold")
         pair = (below[-1], above[-1])
 
         # Zero of the preamp output between the two levels
@@ -133,17 +136,27 @@ def trips(folder):
         error = (trip - limit) * 1e3
         worst_error = max(worst_error, abs(error))
 
-        # Plates against the ideal tap and divided rail when FB opens
-        for cycle in pair:
-            at = cycle.start + FEEDBACK_OPEN_NS * 1e-9
-            tap = tap_voltage(code) * np.interp(at, time, waves["vref"]) / 1.05
-            signal = DIVIDER_RATIO * np.interp(at, time, waves["vmon"])
-            residue = max(abs(np.interp(at, time, waves["bp"]) - tap), abs(np.interp(at, time, waves["bn"]) - signal))
-            worst_residue = max(worst_residue, residue * 1e3)
-        print(f"code {code}: trip {trip:.5f} V, error {error:+.3f} mV")
+        # Plates against the ideal tap and divided rail when FB opens, at the threshold and 3 mV off
+        residue = plate_residue(waves, code, at_threshold[-1])
+        offset_residue = max(plate_residue(waves, code, cycle) for cycle in pair)
+        worst_residue = max(worst_residue, residue)
+        worst_offset_residue = max(worst_offset_residue, offset_residue)
+        print(f"code {code}: trip {trip:.5f} V, error {error:+.3f} mV, plates {residue:.3f} mV "
+              f"at the threshold, {offset_residue:.3f} mV at 3 mV off")
 
+    print(f"settling_offset_mv = {worst_offset_residue:.4f}")
     print(f"settling_mv = {worst_residue:.4f}")
     print(f"worst_error_mv = {worst_error:.4f}")
+
+
+def plate_residue(waves, code, cycle):
+    """Largest distance in mV of CP's and CN's bottom plates from their ideal sources as FB opens."""
+    time = waves["time"]
+    at = cycle.start + FEEDBACK_OPEN_NS * 1e-9
+    tap = tap_voltage(code) * np.interp(at, time, waves["vref"]) / 1.05
+    signal = DIVIDER_RATIO * np.interp(at, time, waves["vmon"])
+    residue = max(abs(np.interp(at, time, waves["bp"]) - tap), abs(np.interp(at, time, waves["bn"]) - signal))
+    return residue * 1e3
 
 
 BENCHES = {"channel": channel, "flag": flag, "startup": startup, "trips": trips}

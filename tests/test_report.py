@@ -104,31 +104,41 @@ def test_main_fails_without_a_run_folder(monkeypatch):
     assert report.main(["nothing"]) == 2
 
 
-def trip_record(shift_mv, residue=0.0, swap=False):
-    """Four cycles a code: the new code parked above, then 3 mV below and above its threshold."""
-    rails, codes, decs = [], [], []
+def trip_record(shift_mv, residue=0.0, offset_residue=0.0, swap=False):
+    """Six cycles a code: the new code parked above, 3 mV below and above, then at the threshold."""
+    rails, codes, decs, plates = [], [], [], []
     for code in range(16):
         limit = threshold(code)
-        rails += [limit + 0.03, limit + 0.03, limit - 0.003, limit + 0.003]
-        codes += [code] * 4
-        decs += [0, 0, 0, 1] if swap else [0, 0, 1, 0]
+        rails += [limit + 0.03, limit + 0.03, limit - 0.003, limit + 0.003, limit, limit]
+        codes += [code] * 6
+        decs += [0, 0, 0, 1, 0, 0] if swap else [0, 0, 1, 0, 0, 0]
+        plates += [0.0, 0.0, offset_residue, offset_residue, residue, residue]
     waves = record(rails, codes, decs, [0] * len(rails))
     trip = np.array([threshold(code) + shift_mv.get(code, 0.0) * 1e-3 for code in range(16)])
     index = np.clip(np.floor(waves["time"] / 10e-9 + 1e-9).astype(int) - 1, 0, len(rails) - 1)
     code_now = np.array(codes)[index]
     waves["out"] = 5.0 * (waves["vmon"] - trip[code_now])
     waves["vref"] = np.full(waves["time"].shape, 1.05)
-    waves["bp"] = np.array([tap_voltage(code) for code in range(16)])[code_now] + residue
+    waves["bp"] = np.array([tap_voltage(code) for code in range(16)])[code_now] + np.array(plates)[index]
     waves["bn"] = DIVIDER_RATIO * waves["vmon"]
     return waves
 
 
 def test_trips_worst_error_and_settling(tmp_path, capsys):
-    write_wrdata(tmp_path / "record.txt", trip_record({5: 1.2, 9: -1.7}, residue=0.15e-3))
+    write_wrdata(tmp_path / "record.txt", trip_record({5: 1.2, 9: -1.7}, residue=0.15e-3, offset_residue=0.4e-3))
     report.trips(tmp_path)
     values = figures(capsys.readouterr().out)
     assert values["worst_error_mv"] == pytest.approx(1.7, abs=1e-3)
     assert values["settling_mv"] == pytest.approx(0.15, abs=1e-3)
+    assert values["settling_offset_mv"] == pytest.approx(0.4, abs=1e-3)
+
+
+def test_trips_refuse_a_code_never_held_at_its_threshold(tmp_path):
+    waves = trip_record({})
+    waves["vmon"] = np.where(np.isclose(waves["vmon"], threshold(4)), threshold(4) + 0.03, waves["vmon"])
+    write_wrdata(tmp_path / "record.txt", waves)
+    with pytest.raises(WaveError, match="code 4: fewer than two"):
+        report.trips(tmp_path)
 
 
 def test_trips_refuse_swapped_decisions(tmp_path):
