@@ -6,7 +6,7 @@ BUILD := build
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists rtl test clean signoff channel
+.PHONY: all netlists rtl test clean signoff channel plots
 
 all: netlists rtl
 
@@ -34,3 +34,7 @@ clean:
 channel: all
 	signoff sim signoff/droop.toml channel --corner tt
 	$(PYTHON) -m prodaz.listing $(BUILD)/signoff/droop.sim.channel/spec/channel/tt/record.txt
+
+# Datasheet plots from the last sign-off run
+plots:
+	$(PYTHON) -m prodaz.plots $(BUILD)/signoff/droop doc

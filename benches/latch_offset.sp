@@ -24,7 +24,7 @@ rrstb rstbsrc rstb 1k
 xlatch op on rst rstb vbn dec vdda 0 latch
 cdec dec 0 5f
 
-.save v(dec) v(vdda) v(xlatch.x) v(xlatch.y) i(vdda)
+.save v(dec) v(vdda) v(xlatch.x) v(xlatch.y) v(xlatch.lt) i(vdda)
 
 .control
 set num_threads=1
@@ -36,6 +36,7 @@ let half = supply/2
 * Find the first cycle that reads OP above ON
 let flips = 0
 let trip = 100
+let last = 0
 let previous = 1
 let index = 0
 while index lt 81
@@ -45,6 +46,7 @@ while index lt 81
   if got ne previous
     let flips = flips + 1
     let trip = -20 + (index*10 + 8.5)*0.05 - 0.25
+    let last = index
     echo "latch_offset: DEC $&got from cycle $&index"
   end
   let previous = got
@@ -53,16 +55,24 @@ end
 echo "latch_offset: $&flips changes of DEC over the ramp"
 echo "trip_mv = $&trip"
 
-* Regeneration time constant from the growth of X - Y after the first strobe
+* Regeneration time constant from the growth of X - Y six cycles (3 mV) before the trip
+* Measure near the trip, because the latch gains before the strobe and starts far apart at large inputs.
 let split = v(xlatch.x) - v(xlatch.y)
-meas tran small when split=0.05 rise=1 td=8.5n
-meas tran large when split=0.2 rise=1 td=8.5n
+let before = (last - 6)*10n + 7.5n
+meas tran small when split=0.02 rise=1 td=$&before
+meas tran large when split=0.08 rise=1 td=$&before
 let tau = (large - small)/log(4)*1e9
 echo "regeneration_tau_ns = $&tau"
 
-* Reset level and supply power
+* Reset level, headroom of tail, pair and PMOS, and supply power
 meas tran reset_level find v(xlatch.x) at=8.4n
+meas tran tail_node find v(xlatch.lt) at=8.4n
+let pair_room = reset_level - tail_node
+let pmos_room = supply - reset_level
 echo "reset_level_v = $&reset_level"
+echo "tail_vds_v = $&tail_node"
+echo "pair_vds_v = $&pair_room"
+echo "pmos_vsd_v = $&pmos_room"
 meas tran current avg i(vdda) from=11n to=801n
 let power = -current*supply*1e6
 echo "power_uw = $&power"

@@ -26,20 +26,51 @@ times: the solver rejected a step after the co-simulator had already advanced. T
 finished, but an error line voids it. The trips bench now runs at the default tolerance;
 its trips come from the preamp output at 3 mV either side of each threshold.
 
-Gate clamp too weak at the rail extremes
-----------------------------------------
-With the rail at 0 V and code 15, GN rises to 1.54 V at typical, 0.14 V above the
-VDDA + 0.2 V limit, although the diode-connected clamp between GP and GN conducts. The
-clamp holds the difference of the gates, but charge pumped onto both plates by the
-0 V to 1.32 V steps moves their common level. Open, listed in ``signoff/pending``.
+Gates above VDDA + 0.2 V after a full-scale rail step
+-----------------------------------------------------
+With the rail held at 0 V at code 15 and then stepped to 1.32 V, GN reaches 1.54 V at
+typical, 0.14 V above the VDDA + 0.2 V limit. The diode-connected clamp between GP and GN
+holds their difference, but the step lifts the common level of both gates by about 0.45 V,
+and that level then recovers at the slow common-mode rate of auto-zero (see the next entry),
+so the following compare adds the code-15 swing on top. A clamp of 4 um and of 8 um in place
+of 1 um (channel bench at typical, scratch configurations) left 111 and 105 mV above the
+limit, so the clamp's strength is not the lever. The fix is the same common-mode path for the
+gates. Open, listed in ``signoff/pending``.
 
 Plate settling near the trip point
 ----------------------------------
-When FB opens, the plates sit up to 1.6 mV from the ideal tap and divided rail at typical,
-against the 0.2 mV the plan allows. Each switch edge injects charge onto 300 fF, and the
-ladder tap (2.95 kOhm) and tap mux (0.67 kOhm) restore it with a time constant near
-1.3 ns, so about a twentieth is left at 3.75 ns. The trip points stay within 2.1 mV of
-nominal, so the specification's row is met; the project's own settling row is open.
+When FB opens, the plates sit 1.3 to 1.8 mV below the ideal tap and divided rail at typical,
+with the rail held at the threshold, against the 0.2 mV the plan allows. The residue has the
+same sign on both plates and hardly depends on the code, so it is common mode. In auto-zero
+the preamp holds its gates' common level only through the feedback switches and the 10.8 kOhm
+loads, because the tail current source leaves the pair a common-mode loop gain of about 0.16
+(the loop bench prints -16 to -22 dB). The common level of the gates therefore settles with
+C (R_load + R_switch + R_source), about 4 to 5 ns, and the current it still draws through CP
+and CN at 3.75 ns drops across the source resistances. The differential loop is fast (0.22 to
+0.29 ns), and the trip points stay within 1.6 mV of nominal, so the specification's row is met.
+The fix, a common-mode feedback on the preamp outputs or a common-mode path for the gates in
+auto-zero, belongs to the next step. Open, listed in ``signoff/pending``.
+
+The trips bench first measured the residue at 3 mV either side of each threshold, two cycles
+after a 33 mV step, where it reached 2.2 mV. That figure also carries the settling of the step,
+which is proportional to the input and moves no trip point. The bench now holds the rail at
+each threshold for three cycles and prints both figures (``settling_mv`` at the threshold,
+``settling_offset_mv`` at 3 mV off).
+
+Raw offset against the stored offset
+------------------------------------
+With AZ_DIS the trip point moves by the offset that auto-zero stores, with its sign, but
+within 1.1 mV at the rail over 30 samples at typical, against the project's 0.5 mV. The error
+varies from sample to sample. Traces of sample 7 show two steps that differ between the modes.
+When FIX opens it lifts both gates by about 10 mV and leaves 0.6 mV between them, against
+0.2 mV when FB opens, because the FIX switches had no dummies. When AZA opens 1.25 ns later it
+kicks the floating plates by 3 to 5 mV, by different amounts on the two plates and in the two
+modes, since their sources differ (2950 and 1930 ohm) and the gates sit at different common
+levels. Two changes were tried on eight samples at typical (offset bench, scratch
+configurations). A 1 pF MIM capacitor on VFIX left the worst error at 1.19 mV, and half-size
+dummies on the FIX switches at 1.02 mV, with alpha down from 0.72 to 0.71. Neither is kept.
+The plates' slow common-mode settling (see the entry above) is the likely common cause, but it
+has not been shown. Open, listed in ``signoff/pending``.
 
 Divider and ladder Thevenin resistance at the slow corner
 ---------------------------------------------------------

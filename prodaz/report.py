@@ -104,12 +104,11 @@ FEEDBACK_OPEN_NS = 3.7
 BEFORE_STROBE_NS = 7.4
 
 
-def trips(folder):
-    """Trip point of each code from the preamp output at 3 mV either side, checked by DEC."""
-    waves = read_wrdata(folder / "record.txt")
+def trip_table(waves):
+    """Trip point, its error and the plates' residues of each code, from a trips record."""
     cycle_list = cycles(waves)
     time = waves["time"]
-    worst_error, worst_residue, worst_offset_residue = 0.0, 0.0, 0.0
+    table = []
 
     for code in range(16):
         limit = threshold(code)
@@ -133,20 +132,27 @@ def trips(folder):
             raise WaveError(f"code {code}: DEC {pair[0].dec}, {pair[1].dec} at 3 mV below and above")
         if not levels[0] <= trip <= levels[1]:
             raise WaveError(f"code {code}: the preamp output does not cross zero between the levels")
-        error = (trip - limit) * 1e3
-        worst_error = max(worst_error, abs(error))
 
         # Plates against the ideal tap and divided rail when FB opens, at the threshold and 3 mV off
-        residue = plate_residue(waves, code, at_threshold[-1])
-        offset_residue = max(plate_residue(waves, code, cycle) for cycle in pair)
-        worst_residue = max(worst_residue, residue)
-        worst_offset_residue = max(worst_offset_residue, offset_residue)
-        print(f"code {code}: trip {trip:.5f} V, error {error:+.3f} mV, plates {residue:.3f} mV "
-              f"at the threshold, {offset_residue:.3f} mV at 3 mV off")
+        table.append({
+            "code": code,
+            "trip": trip,
+            "error_mv": (trip - limit) * 1e3,
+            "residue_mv": plate_residue(waves, code, at_threshold[-1]),
+            "offset_residue_mv": max(plate_residue(waves, code, cycle) for cycle in pair),
+        })
+    return table
 
-    print(f"settling_offset_mv = {worst_offset_residue:.4f}")
-    print(f"settling_mv = {worst_residue:.4f}")
-    print(f"worst_error_mv = {worst_error:.4f}")
+
+def trips(folder):
+    """Trip point of each code from the preamp output at 3 mV either side, checked by DEC."""
+    table = trip_table(read_wrdata(folder / "record.txt"))
+    for row in table:
+        print(f"code {row['code']}: trip {row['trip']:.5f} V, error {row['error_mv']:+.3f} mV, plates "
+              f"{row['residue_mv']:.3f} mV at the threshold, {row['offset_residue_mv']:.3f} mV at 3 mV off")
+    print(f"settling_offset_mv = {max(row['offset_residue_mv'] for row in table):.4f}")
+    print(f"settling_mv = {max(row['residue_mv'] for row in table):.4f}")
+    print(f"worst_error_mv = {max(abs(row['error_mv']) for row in table):.4f}")
 
 
 def plate_residue(waves, code, cycle):

@@ -1,5 +1,7 @@
 """Trip points from staircases of decisions."""
 
+import math
+
 import numpy as np
 
 
@@ -49,3 +51,12 @@ def staircase_trip(levels, decisions):
     monotonic = bool(np.all(decisions[:below] == 1) and np.all(decisions[below:] == 0))
     trip = 0.5 * (levels[below - 1] + levels[below])
     return float(trip), monotonic
+
+
+def regeneration_tau(small_ns, large_ns, ratio):
+    """Latch time constant from its delays at two overdrives, ratio apart, in the exponential regime."""
+    if ratio <= 1:
+        raise TripError("the larger overdrive must exceed the smaller")
+    if small_ns <= large_ns:
+        raise TripError(f"the larger overdrive was not faster ({large_ns:.4f} ns against {small_ns:.4f} ns)")
+    return (small_ns - large_ns) / math.log(ratio)

@@ -1,4 +1,6 @@
 # Trip search
+import math
+
 import numpy as np
 import pytest
 
@@ -55,3 +57,12 @@ def test_staircase_without_crossing_names_its_side(decisions, side):
 def test_staircase_refuses_garbled_input(levels, decisions):
     with pytest.raises(TripError):
         staircase_trip(levels, decisions)
+
+
+def test_regeneration_tau_from_two_overdrives():
+    from prodaz.trip import regeneration_tau
+    assert regeneration_tau(1.9, 1.9 - 0.1 * math.log(4), 4) == pytest.approx(0.1, rel=1e-9)
+    with pytest.raises(TripError):
+        regeneration_tau(1.7, 1.9, 4)
+    with pytest.raises(TripError):
+        regeneration_tau(1.9, 1.7, 1)
