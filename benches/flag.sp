@@ -25,15 +25,17 @@ vref vref_s 0 1.05
 * rail steps 20 mV down at three phases of the 10 ns grid, each followed by a recovery
 vmon vmon_s 0 pwl(0 {above} 83.8n {above} 83.9n {below} 140n {below} 140.1n {above}
 + 206n {above} 206.1n {below} 260n {below} 260.1n {above} 329n {above} 329.1n {below})
-vpad pad_s 0 pwl(0 0 380n 0 380.1n {padafter})
+vpad pad_s 0 pwl(0 0 375.6n 0 376.1n {padafter})
 
-* pins: reset release, then the flagged-to-above change at 380 ns
+* pins: reset release, then the flagged-to-above change at 380.6 ns. The pins move between
+* CLK edges and apart from the pad's step, because a solver step taken back across a
+* co-simulator event voids the run ("time reversal" at slow, code 0).
 vrst rst_n_s 0 pwl(0 0 22n 0 22.1n {vddd})
-vcode0 code0_s 0 pwl(0 {bit0} 380n {bit0} 380.1n 0)
-vcode1 code1_s 0 pwl(0 {bit1} 380n {bit1} 380.1n 0)
-vcode2 code2_s 0 pwl(0 {bit2} 380n {bit2} 380.1n 0)
-vcode3 code3_s 0 pwl(0 {bit3} 380n {bit3} 380.1n 0)
-vtest test_s 0 pwl(0 0 380n 0 380.1n {testafter})
+vcode0 code0_s 0 pwl(0 {bit0} 380.6n {bit0} 380.7n 0)
+vcode1 code1_s 0 pwl(0 {bit1} 380.6n {bit1} 380.7n 0)
+vcode2 code2_s 0 pwl(0 {bit2} 380.6n {bit2} 380.7n 0)
+vcode3 code3_s 0 pwl(0 {bit3} 380.6n {bit3} 380.7n 0)
+vtest test_s 0 pwl(0 0 380.6n 0 380.7n {testafter})
 vazdis az_dis_s 0 0
 
 xdut vdda vddd 0 vmon pad vref ibias clk rst_n code0 code1 code2 code3 test az_dis flag dec prodaz

@@ -92,3 +92,32 @@ Singular first matrix with rppd
 The rppd model's inner nodes made the first matrix singular in DC sweeps, and one
 operating point landed 1.1 mV off with no error printed. Every run now has
 ``rshunt=1e12``.
+
+Decision time at the slow corner
+--------------------------------
+The first latch decided 1 mV in 2.32 ns at slow with a 45% high clock, against 2 ns. Its NMOS
+cross pair pulled the losing node below the tail, so the input pair conducted backwards for
+2.5 ns of every cycle (about 150 uA), and the skewed buffers after X and Y both tripped at the
+fast corner, where the reset level (0.86 V of 1.32 V) sits above their threshold. The latch is
+now a PMOS cross pair on the input pair's drains, whose tail of five 10 uA units runs in every
+phase, followed by a PMOS second stage whose inputs are biased like the latch PMOS at every
+corner. Its reset switch is deliberately weak, so the latch already has a gain of about 2.4
+before the strobe. A 1 um switch let the latch hold a decision through reset at slow; the
+2.2 um switch still resets with a gain of 3 at ss, 1.32 V, 0 C. The second stage's nodes are
+equalized in reset, which saved about 0.1 ns, and DEC is driven directly with a weak keeper in
+place of the NAND SR latch. The decision bench now gives 1.90 ns and a regeneration time
+constant of 0.10 ns at slow. Within about 0.1 mV of the trip, the second stage's kickback can
+let the first stage reverse after the capture; DEC is still a clean level at 8.75 ns.
+
+RST must reach VDDA
+-------------------
+With VDDD at 1.08 V and VDDA at 1.32 V, the new latch stayed latched in reset, because its
+reset switch is weak. VDDD equals VDDA by specification, so this does not arise in use, and the
+datasheet says so.
+
+Mismatch means depend on netlist order
+--------------------------------------
+Swapping the netlist order of two latch devices flipped the 30-sample mean latch offset from
+-3.1 to +2.7 mV, while the sigma moved from 5.6 to 4.8 mV. With fixed seeds each device draws
+from the sequence in netlist order, so the mean of 30 samples is not a property of the design.
+Only sigmas are judged.

@@ -113,4 +113,12 @@ the test or run that covers it. Rows marked *own* are limits of this project, ke
      - The offset bench repeats each sample's linear estimate with AZ_DIS = 1 and
        requires the trip to move by the pair's own raw offset over 2 alpha, with its
        sign.
-     - *own* row ``az_dis_raw`` on ``offset.raw_error_mv``, every corner, 30 samples.
+     - *own* row ``az_dis_raw`` on ``offset.raw_error_mv``, 30 samples at typical.
+
+Status
+------
+Every finding has its test or run in CI. Three of the project's own rows that cover them are
+not met yet and stand in ``signoff/pending`` with their figures: ``gate_clamp`` (finding 9),
+``settling`` (finding 11) and ``az_dis_raw`` (R2-1). Their causes are in the design notes. The
+decision bench prints the regeneration time constant (0.10 ns at slow, finding 7) and the
+margin between DEC settling and its capture (finding 8).

@@ -5,11 +5,15 @@ from pathlib import Path
 
 
 def run_seconds(folder):
-    """Seconds from the first file written in a run folder to the last."""
-    stamps = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
-    if not stamps:
+    """Seconds from the first file made in a run folder to the last one written.
+
+    Files linked or copied in with their old times (the co-simulator's image) keep their
+    modification time, so the start is taken from the inode change time of each entry.
+    """
+    entries = [path.lstat() for path in folder.rglob("*") if path.is_file() or path.is_symlink()]
+    if not entries:
         return None
-    return max(stamps) - min(stamps)
+    return max(entry.st_mtime for entry in entries) - min(entry.st_ctime for entry in entries)
 
 
 def bench_times(root):

@@ -11,7 +11,8 @@ def find_trip(run, centre, spread, step, count=12, tries=4):
     `run` takes a rising list of input levels, one decision cycle each, and returns
     (decisions, preamp outputs) for them. The first run, at centre -/+ spread, gives a
     linear estimate; staircases of `count` levels `step` apart then close in on the
-    trip, moving by one window when they miss it, at most `tries` times.
+    trip, moving by one window less its shared edge when they miss it, at most `tries`
+    times.
     """
     if spread <= 0 or step <= 0 or count < 2 or tries < 1:
         raise ValueError("spread, step, count and tries must be positive")
@@ -21,8 +22,9 @@ def find_trip(run, centre, spread, step, count=12, tries=4):
     decisions, outputs = run(levels)
     estimate, slope = linear_estimate(levels, outputs)
 
-    # Close in with staircases around the estimate
+    # Close in with staircases around the estimate; windows that move share their edge level
     window = estimate + step * (np.arange(count) - (count - 1) / 2)
+    previous, last_window = 0, None
     for attempt in range(tries):
         decisions, outputs = run(list(window))
         try:
@@ -31,9 +33,19 @@ def find_trip(run, centre, spread, step, count=12, tries=4):
                     "monotonic": monotonic, "staircases": attempt + 1}
         except TripError as error:
             if str(error).startswith("below"):
-                window = window + count * step
+                direction = 1
             elif str(error).startswith("above"):
-                window = window - count * step
+                direction = -1
             else:
                 raise
+
+        # A window that reverses the last one's verdict brackets the trip between their edges,
+        # which the history of the levels before each edge can leave undecided
+        if previous == -direction:
+            near = window[-1] if direction > 0 else window[0]
+            far = last_window[0] if direction > 0 else last_window[-1]
+            return {"trip": 0.5 * (near + far), "estimate": estimate, "slope": slope,
+                    "monotonic": False, "staircases": attempt + 1}
+        previous, last_window = direction, window
+        window = window + direction * (count - 1) * step
     raise TripError(f"no trip within {tries} staircases of {count} levels around {estimate:.6f}")

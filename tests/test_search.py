@@ -56,3 +56,14 @@ def test_dead_preamp_fails():
 def test_bad_settings_fail(spread, step, count, tries):
     with pytest.raises(ValueError):
         find_trip(comparator(0.8), centre=0.8, spread=spread, step=step, count=count, tries=tries)
+
+
+def test_windows_that_bracket_the_trip_between_them():
+    # The comparator's trip depends on where its window lies, as a settling history makes it
+    def run(levels):
+        levels = np.asarray(levels)
+        trip = 0.80015 if levels.min() < 0.8 - 1e-9 else 0.79985
+        return (levels < trip).astype(int), 8.0 * (levels - 0.8011)
+    result = find_trip(run, centre=0.8011, spread=4e-3, step=0.2e-3)
+    assert result["trip"] == pytest.approx(0.8, abs=0.2e-3)
+    assert result["staircases"] == 2 and not result["monotonic"]
