@@ -22,7 +22,28 @@ tester can read the raw offset against the cancelled one.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/droop.toml` on the schematics (every block as transistors,
+with estimated wire loads; the sequencer co-simulated in Icarus, or its gate netlist on the
+kit's standard-cell transistors in the power bench). Corners: tt (1.2 V, 27 C), slow (ss,
+1.08 V, 0 C, worst-case passives), fast (ff, 1.32 V, 110 C, best-case passives).
+
+| Row | Limit | Result | Worst at | Status |
+|---|---|---|---|---|
+| Wrong decisions, whole channel (75 decisions, deep droop, rail at 0 V and 1.32 V) | 0 | 0 at every corner | all | met |
+| Flag latency, 20 mV step, codes 0 and 15 | 3 cycles | 2.48 cycles | all | met |
+| False flags, code change included | 0 | 0 | all | met |
+| Trip-point error, 16 codes | 6 mV | 2.47 mV | tt | met |
+| Offset sigma after auto-zero, 30 samples | 4 mV (stretch 2) | 1.14 / 1.01 / 1.61 mV | tt / slow / fast | met, stretch met |
+| Decision time, 1 mV beyond the trip, 45% clock | 2 ns | 1.90 ns (regeneration 0.10 ns) | slow | met |
+| Test-mode trip against the direct trip | 1.5 mV | 0.83 mV | slow | met |
+| Auto-zero loop phase margin (common mode has no crossover) | 60 deg | 112 deg | slow | met |
+| Start-up false flags / FLAG after reset release | 0 / 4 cycles | 0 / 3.13 cycles | all | met |
+| Power at typical | 700 uW | 455 uW | tt | met |
+| Input noise, .noise estimate | 0.6 mV rms (stretch) | 0.37 mV rms | fast | met |
+| Gates below VDDA + 0.2 V (own row) | room 0 mV | -123 mV | tt | open |
+| Plate settling at the threshold (own row) | 0.2 mV | 0.32 mV | tt | open |
+| Raw-offset trip with AZ_DIS against the stored offset (own row) | 0.5 mV | 1.19 mV | tt | open |
+| Model agreement, logic bench and reset test, sequencer flow | | not built | | pending |
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Until then, every row that is not met
 and every part that is not built yet stands in `signoff/pending`, which CI prints.
