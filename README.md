@@ -33,7 +33,7 @@ kit's standard-cell transistors in the power bench). Corners: tt (1.2 V, 27 C), 
 | Flag latency, 20 mV step, codes 0 and 15 | 3 cycles | 2.48 cycles | all | met |
 | False flags, code change included | 0 | 0 | all | met |
 | Trip-point error, 16 codes | 6 mV | 2.47 mV | tt | met |
-| Offset sigma after auto-zero, 30 samples | 4 mV (stretch 2) | 1.14 / 1.01 / 1.61 mV | tt / slow / fast | met, stretch met |
+| Offset sigma after auto-zero, 30 samples | 4 mV (stretch 2) | 1.14 / 1.00 / 1.61 mV | tt / slow / fast | met, stretch met |
 | Decision time, 1 mV beyond the trip, 45% clock | 2 ns | 1.90 ns (regeneration 0.10 ns) | slow | met |
 | Test-mode trip against the direct trip | 1.5 mV | 0.83 mV | slow | met |
 | Auto-zero loop phase margin (common mode has no crossover) | 60 deg | 112 deg | slow | met |
@@ -63,7 +63,8 @@ package's tests):
 
     make test
 
-The whole sign-off, as CI runs it on every corner (about 20 minutes on 8 cores):
+The whole sign-off, as CI runs it on every corner (17 minutes and 116 CPU minutes on 8 cores
+in the last run):
 
     .ci/run
 
