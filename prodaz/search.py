@@ -24,7 +24,7 @@ def find_trip(run, centre, spread, step, count=12, tries=4):
 
     # Close in with staircases around the estimate; windows that move share their edge level
     window = estimate + step * (np.arange(count) - (count - 1) / 2)
-    previous, last_window = 0, None
+    previous = 0
     for attempt in range(tries):
         decisions, outputs = run(list(window))
         try:
@@ -39,13 +39,12 @@ def find_trip(run, centre, spread, step, count=12, tries=4):
             else:
                 raise
 
-        # A window that reverses the last one's verdict brackets the trip between their edges,
-        # which the history of the levels before each edge can leave undecided
+        # A window that reverses the last one's verdict puts the trip at their shared edge,
+        # which the history of the levels before it can leave undecided
         if previous == -direction:
-            near = window[-1] if direction > 0 else window[0]
-            far = last_window[0] if direction > 0 else last_window[-1]
-            return {"trip": 0.5 * (near + far), "estimate": estimate, "slope": slope,
+            edge = window[-1] if direction > 0 else window[0]
+            return {"trip": float(edge), "estimate": estimate, "slope": slope,
                     "monotonic": False, "staircases": attempt + 1}
-        previous, last_window = direction, window
+        previous = direction
         window = window + direction * (count - 1) * step
     raise TripError(f"no trip within {tries} staircases of {count} levels around {estimate:.6f}")
