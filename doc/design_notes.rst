@@ -121,3 +121,19 @@ Swapping the netlist order of two latch devices flipped the 30-sample mean latch
 -3.1 to +2.7 mV, while the sigma moved from 5.6 to 4.8 mV. With fixed seeds each device draws
 from the sequence in netlist order, so the mean of 30 samples is not a property of the design.
 Only sigmas are judged.
+
+Trip search between two windows
+-------------------------------
+In one mismatch sample at typical the offset search failed with "no trip within 4
+staircases". Its first staircase read every level above the threshold and the next, one
+window lower, every level below, because the windows moved by a whole window and left one
+0.2 mV step between them, where the trip lay. Windows now move by one step less, so that they
+share an edge, and a window that reverses the previous one's verdict puts the trip at that
+edge.
+
+Pin changes on a clock edge in the flag bench
+---------------------------------------------
+At slow and at fast with code 0, the flag bench stopped with "time reversal in Icarus Shim
+VPI", which voids the run. CODE and TEST changed on a CLK edge, at the same instant as the
+pad's 0.1 ns step, and the solver took back a step across the co-simulator's event. The pins
+now change between CLK edges and the pad steps 5 ns earlier, before it is selected.
