@@ -3,9 +3,12 @@
 from pathlib import Path
 
 START_NS = 30.0
-BLOCK_NS = 110.0
-OFFSET = 0.003
 PARK = 0.030
+PARK_NS = 30.0
+STEP = 0.001
+LEVELS = 16
+HOLD_NS = 30.0
+BLOCK_NS = PARK_NS + 10.0 * LEVELS + HOLD_NS
 
 
 def pwl(points):
@@ -22,11 +25,14 @@ def main():
         begin = START_NS + BLOCK_NS * code
         limit = 0.84 + 0.02 * code
 
-        # Park the rail above while the new code is applied, step below and above, then hold
-        # it at the threshold, where the plates' settling residue moves the trip point
-        levels = [(0.0, limit + PARK), (40.0, limit - OFFSET), (60.0, limit + OFFSET), (80.0, limit)]
+        # Park the rail above while the new code is applied, climb a staircase of decisions
+        # through the threshold, then hold the rail at the threshold, where the plates'
+        # settling residue moves the trip point
+        levels = [(0.0, limit + PARK)]
+        levels += [(PARK_NS + 10.0 * step, limit + STEP * (step - (LEVELS - 1) / 2)) for step in range(LEVELS)]
+        levels += [(PARK_NS + 10.0 * LEVELS, limit)]
         for at, level in levels:
-            rail += [(begin + at, rail[-1][1]), (begin + at + 0.1, f"{level:.4f}")]
+            rail += [(begin + at, rail[-1][1]), (begin + at + 0.1, f"{level:.5f}")]
 
         # Set the code pins at the start of the block
         for bit in range(4):
@@ -51,7 +57,8 @@ def main():
         "vref vref_s 0 1.05",
         "",
         f"* each code for {BLOCK_NS:g} ns: rail {PARK * 1e3:g} mV above while the code is applied,"
-        f" then {OFFSET * 1e3:g} mV below and above, then at the threshold",
+        f" then {LEVELS} levels {STEP * 1e3:g} mV apart",
+        f"* from {STEP * 1e3 * (LEVELS - 1) / 2:g} mV below to as far above the threshold, then at the threshold",
         f"vmon vmon_s 0 {pwl(rail)}",
         "vpad pad_s 0 0",
         "",
@@ -66,8 +73,8 @@ def main():
         "xdut vdda vddd 0 vmon pad vref ibias clk rst_n code0 code1 code2 code3 test az_dis flag dec prodaz",
         "",
         "* The co-simulator reports an error, which voids the run, when the solver takes back a",
-        "* step across a digital event, as it did at reltol=1e-4. The trip comes from the preamp",
-        "* output at 3 mV either side, where the default tolerance is well inside the 6 mV limit.",
+        "* step across a digital event, as it did at reltol=1e-4. Each trip is read from a",
+        f"* staircase of decisions {STEP * 1e3:g} mV apart, far coarser than the default tolerance.",
         ".option reltol=1e-3",
         f".tran 100p {stop:g}n",
         ".include $ROOT/benches/record.spice",

@@ -1,13 +1,16 @@
 * PRODAZ start-up: power-up with the rail above, then a power cycle with the rail below
 .include $ROOT/spice/core.spice
 .include $ROOT/spice/prodaz.spice
-.include $ROOT/spice/sequencer.spice
+.include $ROOT/build/synth/sequencer.spice
 .include $ROOT/benches/harness.spice
 
-* The co-simulator hosts one sequencer a run, so both cases share one channel in one transient.
-* First power-up: supplies ramp in 30 ns, rail 20 mV above code 0, reset released at 100 ns.
-* Power cycle: reset at 200 ns, everything off by 240 ns, CODE = 15 set while the supplies are
-* down and held through reset, supplies back by 290 ns, rail 20 mV below code 15, release at 350 ns.
+* The sequencer runs as its gate netlist on the standard cells' transistors, powered by VDDD,
+* so its flops power up as the cells do.
+* First power-up: supplies ramp in 30 ns, CLK starts at 50 ns, rail 20 mV above code 0, reset
+* released at 100 ns.
+* Power cycle: reset at 200 ns, CLK stopped at 205 ns, everything off by 240 ns, CODE = 15 set
+* while the supplies are down and held through reset, supplies back by 290 ns, CLK again from
+* 300 ns, rail 20 mV below code 15, release at 350 ns.
 vdda vdda_s 0 pwl(0 0 10n 0 40n {vdd} 210n {vdd} 240n 0 260n 0 290n {vdd})
 rdda vdda_s vdda 0.5
 vddd vddd_s 0 pwl(0 0 10n 0 40n {vddd} 210n {vddd} 240n 0 260n 0 290n {vddd})
@@ -23,7 +26,13 @@ vcode3 code3_s 0 pwl(0 0 250n 0 250.1n {vddd})
 vtest test_s 0 0
 vazdis az_dis_s 0 0
 
-xdut vdda vddd 0 vmon pad vref ibias clk rst_n code0 code1 code2 code3 test az_dis flag dec prodaz
+* Bench clock that runs only while the supplies are up, in place of the harness's free-running one
+vclock clock_raw 0 pulse(0 1 0 50p 50p 1.2n 2.5n)
+vclock_enable clock_enable 0 pwl(0 0 50n 0 50.1n 1 205n 1 205.1n 0 300n 0 300.1n 1)
+bclock clock_s 0 v = v(clock_raw) * v(clock_enable) * {vddd}
+rclock clock_s clock 50
+
+xdut vdda vddd 0 vmon pad vref ibias clock rst_n code0 code1 code2 code3 test az_dis flag dec prodaz_gates
 
 * Analog channel with the rail and reference up while VDDA and VDDD are still 0
 vdead dead 0 0

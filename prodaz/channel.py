@@ -22,6 +22,7 @@ class Cycle:
     dec: int
     flag: int
     changed: bool
+    raised: bool = False
 
     @property
     def stable(self):
@@ -92,6 +93,7 @@ def cycles(waves):
             dec=logic_at(time, waves["dec"], start + SETTLED_NS * 1e-9, supply),
             flag=logic_at(time, waves["flag"], start + SETTLED_NS * 1e-9, supply),
             changed=previous is not None and mode != previous,
+            raised=previous is not None and test == previous[1] and code > previous[0],
         ))
         previous = mode
     return result
@@ -117,12 +119,13 @@ def wrong_decisions(cycle_list):
 
 
 def false_flags(cycle_list):
-    """Cycles that end with FLAG high although the rail was above in that cycle and the one before."""
-    false = []
-    for before, cycle in zip(cycle_list[:-1], cycle_list[1:]):
-        if cycle.flag and before.below == 0 and cycle.below == 0:
-            false.append(cycle)
-    return false
+    """Cycles above the threshold that end with FLAG high.
+
+    A counted above decision clears FLAG, and so does a mode change, so FLAG must be low
+    at the end of every above cycle. The one exception is the blanked cycle after a change
+    that only raises CODE, which keeps a droop flagged.
+    """
+    return [cycle for cycle in cycle_list if cycle.flag and cycle.below == 0 and not cycle.raised]
 
 
 def flag_latency(time, flag, supply, since):

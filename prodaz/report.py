@@ -12,6 +12,7 @@ import numpy as np
 
 from . import DIVIDER_RATIO, tap_voltage, threshold
 from .channel import cycles, false_flags, flag_latency, rail, wrong_decisions
+from .trip import TripError, staircase_trip
 from .waves import WaveError, crossings, read_wrdata
 
 
@@ -31,8 +32,12 @@ def channel(folder):
               f"rail {cycle.rail_low:.4f} V, code {cycle.code}, DEC {cycle.dec}")
     if counted < 20:
         raise WaveError(f"only {counted} decisions were counted")
+    false = false_flags(cycle_list)
+    for cycle in false:
+        print(f"false flag in cycle {cycle.index} at {cycle.start * 1e9:.2f} ns")
     print(f"decisions = {counted}")
     print(f"wrong_decisions = {len(wrong)}")
+    print(f"false_flags = {len(false)}")
     if "gp" in waves and "gn" in waves:
         highest = max(np.max(waves["gp"]), np.max(waves["gn"]))
         # Room left below VDDA + 0.2 V, the gates' limit with the rail anywhere from 0 V to 1.32 V
@@ -99,58 +104,56 @@ def startup(folder):
     print(f"live_cycles = {live:.3f}")
 
 
-# Times in a cycle: FB opens at 3.75 ns, the strobe falls at 7.5 ns
+# Times in a cycle: FB opens at 3.75 ns
 FEEDBACK_OPEN_NS = 3.7
-BEFORE_STROBE_NS = 7.4
+
+# Staircase levels lie 0.5 mV to 7.5 mV from the threshold, the hold sits on it
+HOLD_MV = 0.25
+WINDOW_MV = 8.0
 
 
 def trip_table(waves):
-    """Trip point, its error and the plates' residues of each code, from a trips record."""
+    """Trip point of each code from its staircase of decisions, and the plates' residue at the threshold."""
     cycle_list = cycles(waves)
-    time = waves["time"]
     table = []
 
     for code in range(16):
         limit = threshold(code)
         settled = [cycle for cycle in cycle_list if cycle.code == code and not cycle.changed and cycle.stable]
-        near = [cycle for cycle in settled if 1e-3 < abs(cycle.rail_low - limit) < 5e-3]
-        at_threshold = [cycle for cycle in settled if abs(cycle.rail_low - limit) < 1e-3]
-        below = [cycle for cycle in near if cycle.rail_low < limit]
-        above = [cycle for cycle in near if cycle.rail_low > limit]
-        if not below or not above:
-            raise WaveError(f"code {code}: no settled cycle below and above the threshold")
+        stairs = [cycle for cycle in settled if HOLD_MV < abs(cycle.rail_low - limit) * 1e3 < WINDOW_MV]
+        at_threshold = [cycle for cycle in settled if abs(cycle.rail_low - limit) * 1e3 < HOLD_MV]
+        if len(stairs) < 4:
+            raise WaveError(f"code {code}: only {len(stairs)} settled staircase cycles")
         if len(at_threshold) < 2:
             raise WaveError(f"code {code}: fewer than two settled cycles at the threshold")
-        pair = (below[-1], above[-1])
 
-        # Zero of the preamp output between the two levels
-        levels = [cycle.rail_low for cycle in pair]
-        outputs = [np.interp(cycle.start + BEFORE_STROBE_NS * 1e-9, time, waves["out"]) for cycle in pair]
-        slope = (outputs[1] - outputs[0]) / (levels[1] - levels[0])
-        trip = levels[0] - outputs[0] / slope
-        if [cycle.dec for cycle in pair] != [1, 0]:
-            raise WaveError(f"code {code}: DEC {pair[0].dec}, {pair[1].dec} at 3 mV below and above")
-        if not levels[0] <= trip <= levels[1]:
-            raise WaveError(f"code {code}: the preamp output does not cross zero between the levels")
+        stairs.sort(key=lambda cycle: cycle.rail_low)
+        levels = [cycle.rail_low for cycle in stairs]
+        decisions = [cycle.dec for cycle in stairs]
+        try:
+            trip, monotonic = staircase_trip(levels, decisions)
+        except TripError as error:
+            raise WaveError(f"code {code}: DEC gives no trip within the staircase ({error})") from None
+        if decisions[0] != 1 or decisions[-1] != 0:
+            raise WaveError(f"code {code}: DEC reads {decisions[0]} at the lowest level and {decisions[-1]} at the highest")
 
-        # Plates against the ideal tap and divided rail when FB opens, at the threshold and 3 mV off
         table.append({
             "code": code,
             "trip": trip,
+            "monotonic": monotonic,
             "error_mv": (trip - limit) * 1e3,
             "residue_mv": plate_residue(waves, code, at_threshold[-1]),
-            "offset_residue_mv": max(plate_residue(waves, code, cycle) for cycle in pair),
         })
     return table
 
 
 def trips(folder):
-    """Trip point of each code from the preamp output at 3 mV either side, checked by DEC."""
+    """Trip point of each code from a staircase of decisions, and the plates' settling at the threshold."""
     table = trip_table(read_wrdata(folder / "record.txt"))
     for row in table:
-        print(f"code {row['code']}: trip {row['trip']:.5f} V, error {row['error_mv']:+.3f} mV, plates "
-              f"{row['residue_mv']:.3f} mV at the threshold, {row['offset_residue_mv']:.3f} mV at 3 mV off")
-    print(f"settling_offset_mv = {max(row['offset_residue_mv'] for row in table):.4f}")
+        shape = "" if row["monotonic"] else ", staircase not monotonic"
+        print(f"code {row['code']}: trip {row['trip']:.5f} V, error {row['error_mv']:+.2f} mV, plates "
+              f"{row['residue_mv']:.3f} mV off at the threshold{shape}")
     print(f"settling_mv = {max(row['residue_mv'] for row in table):.4f}")
     print(f"worst_error_mv = {max(abs(row['error_mv']) for row in table):.4f}")
 

@@ -121,11 +121,20 @@ module sequencer (
 
     // Apply the mode registers
     // These are the second synchroniser stage, clocked only when a change
-    // is applied or during reset, to save their clock power.
-    always_ff @(posedge apply_clk) begin
-        sel            <= 16'b1 << code_sync;
-        testsel        <= test_sync;
-        az_dis_applied <= az_dis_sync;
+    // is applied or while the release is pending, to save their clock power.
+    // Reset holds them at code 0, TEST 0 and AZ_DIS 0, so that one tap is on
+    // before CLK runs; they load the pins on the first apply edge after
+    // RST_N rises, one edge before the cycles start.
+    always_ff @(posedge apply_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sel            <= 16'b1;
+            testsel        <= 1'b0;
+            az_dis_applied <= 1'b0;
+        end else begin
+            sel            <= 16'b1 << code_sync;
+            testsel        <= test_sync;
+            az_dis_applied <= az_dis_sync;
+        end
     end
 
     // Encode the applied tap

@@ -4,7 +4,7 @@
 module sequencer_tb;
 
     logic        clk = 1'b0;
-    logic        rst_n = 1'b0;
+    logic        rst_n;
     logic [3:0]  code = 4'd15;
     logic        test = 1'b0;
     logic        az_dis = 1'b0;
@@ -27,8 +27,11 @@ module sequencer_tb;
         .fb, .fix, .aza, .cmp, .rst, .sel, .testsel, .flag, .dec
     );
 
-    // Drive the 400 MHz clock
-    always #1.25 clk = ~clk;
+    // Drive the 400 MHz clock, starting 5 ns into reset
+    initial begin
+        #5;
+        forever #1.25 clk = ~clk;
+    end
 
     // Model the comparator latch
     // The decision settles 0.6 ns after the strobe and is cleared by reset.
@@ -107,10 +110,14 @@ module sequencer_tb;
 
     initial begin
         $display("sequencer_tb: reset with CODE = 15 held, rail below");
-        #40;
+        rst_n = 1'b0;
+        #4;
+        check((^{fb, fix, aza, cmp, rst, sel, testsel, flag, dec}) !== 1'bx, "outputs known in reset before CLK runs");
+        check(sel == 16'h0001 && !testsel && fb && !fix, "legal mode in reset before CLK runs");
+        #36;
         check(aza && rst && fb && !fix && !cmp, "auto-zero phases during reset");
         check(!dec && !flag, "DEC and FLAG low during reset");
-        check(sel == 16'h8000 && !testsel, "CODE and TEST loaded during reset");
+        check(sel == 16'h0001 && !testsel, "tap 0 and the rail path during reset");
 
         $display("sequencer_tb: release and warm-up");
         #1.3 rst_n = 1'b1;
@@ -121,7 +128,7 @@ module sequencer_tb;
         check(decisions == 3, $sformatf("FLAG rises at decision %0d after release, expected 3", decisions));
         check($realtime - release_time <= 40.0,
               $sformatf("FLAG %0.2f ns after release, limit 40 ns", $realtime - release_time));
-        check(sel == 16'h8000, "SEL unchanged by the release");
+        check(sel == 16'h8000, "CODE 15 applied with the release, not counted as a change");
 
         $display("sequencer_tb: phase table, feedback mode");
         phase_table(1'b0);
@@ -175,8 +182,9 @@ module sequencer_tb;
         $display("sequencer_tb: asynchronous reset");
         @(posedge cmp) #0.5 rst_n = 1'b0;
         #0.01;
-        check(aza && rst && fix && !fb && !cmp, "auto-zero phases at once");
+        check(aza && rst && fb && !fix && !cmp, "auto-zero phases in feedback mode at once");
         check(!dec && !flag, "DEC and FLAG cleared at once");
+        check(sel == 16'h0001 && !testsel, "tap 0 and the rail path at once");
         #30;
         watching = 1'b0;
         check(unknowns == 0, $sformatf("%0d unknown outputs after reset", unknowns));

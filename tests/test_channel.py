@@ -48,11 +48,32 @@ def test_test_mode_reads_the_pad_at_divided_scale():
     assert counted == 3 and wrong == []
 
 
-def test_false_flag_needs_two_cycles_above():
+def test_flag_must_clear_in_the_first_above_cycle():
     rails = [0.82, 0.82, 0.86, 0.86, 0.86]
     flags = [0, 1, 1, 1, 0]
     found = false_flags(cycles(record(rails, [0] * 5, [1, 1, 0, 0, 0], flags)))
+    assert [cycle.index for cycle in found] == [2, 3]
+
+
+def test_flag_cleared_on_time_is_not_false():
+    rails = [0.82, 0.82, 0.86, 0.86, 0.82, 0.82]
+    flags = [0, 1, 0, 0, 0, 1]
+    assert false_flags(cycles(record(rails, [0] * 6, [1, 1, 0, 0, 1, 1], flags))) == []
+
+
+def test_flag_clearing_late_after_a_mid_cycle_rise_is_false():
+    rails = [0.82, 0.82, 0.82, 0.86, 0.86]
+    waves = record(rails, [0] * 5, [1, 1, 1, 0, 0], [0, 1, 1, 1, 0])
+
+    # Raise the rail 4 ns into cycle 2, so that cycle is not judged
+    rising = (waves["time"] > 34e-9) & (waves["time"] < 40e-9)
+    waves["vmon"] = np.where(rising, 0.86, waves["vmon"])
+    found = false_flags(cycles(waves))
     assert [cycle.index for cycle in found] == [3]
+
+    waves = record(rails, [0] * 5, [1, 1, 1, 0, 0], [0, 1, 1, 0, 0])
+    waves["vmon"] = np.where(rising, 0.86, waves["vmon"])
+    assert false_flags(cycles(waves)) == []
 
 
 def test_flag_held_after_a_lowering_code_change_is_false():
@@ -60,7 +81,21 @@ def test_flag_held_after_a_lowering_code_change_is_false():
     codes = [15, 15, 0, 0, 0, 0]
     flags = [1, 1, 1, 1, 1, 0]
     found = false_flags(cycles(record(rails, codes, [1, 1, 0, 0, 0, 0], flags)))
-    assert [cycle.index for cycle in found] == [3, 4]
+    assert [cycle.index for cycle in found] == [2, 3, 4]
+
+    flags = [1, 1, 1, 0, 0, 0]
+    found = false_flags(cycles(record(rails, codes, [1, 1, 0, 0, 0, 0], flags)))
+    assert [cycle.index for cycle in found] == [2]
+
+
+def test_flag_kept_through_a_raise_of_code_is_not_false():
+    rails = [0.80, 0.80, 0.96, 0.96, 0.96]
+    codes = [0, 0, 5, 5, 5]
+    decs = [1, 1, 0, 0, 0]
+    assert false_flags(cycles(record(rails, codes, decs, [1, 1, 1, 0, 0]))) == []
+
+    found = false_flags(cycles(record(rails, codes, decs, [1, 1, 1, 1, 0])))
+    assert [cycle.index for cycle in found] == [3]
 
 
 def test_flag_latency_in_cycles():

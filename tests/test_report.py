@@ -46,7 +46,7 @@ def test_channel_counts_wrong_decisions(tmp_path, capsys):
     write_wrdata(tmp_path / "record.txt", record(rails, [0] * 24, decs, [0] * 24))
     report.channel(tmp_path)
     values = figures(capsys.readouterr().out)
-    assert values == {"decisions": 24, "wrong_decisions": 1}
+    assert values == {"decisions": 24, "wrong_decisions": 1, "false_flags": 0}
 
 
 def test_channel_with_too_few_decisions_fails(tmp_path):
@@ -104,20 +104,25 @@ def test_main_fails_without_a_run_folder(monkeypatch):
     assert report.main(["nothing"]) == 2
 
 
-def trip_record(shift_mv, residue=0.0, offset_residue=0.0, swap=False):
-    """Six cycles a code: the new code parked above, 3 mV below and above, then at the threshold."""
+def trip_record(shift_mv, residue=0.0, swap=False, stray=None):
+    """Per code: two cycles parked above, a staircase of 16 levels 1 mV apart, two cycles at the threshold."""
+    offsets = [0.03, 0.03] + [1e-3 * (step - 7.5) for step in range(16)] + [0.0, 0.0]
     rails, codes, decs, plates = [], [], [], []
     for code in range(16):
         limit = threshold(code)
-        rails += [limit + 0.03, limit + 0.03, limit - 0.003, limit + 0.003, limit, limit]
-        codes += [code] * 6
-        decs += [0, 0, 0, 1, 0, 0] if swap else [0, 0, 1, 0, 0, 0]
-        plates += [0.0, 0.0, offset_residue, offset_residue, residue, residue]
+        trip = limit + shift_mv.get(code, 0.0) * 1e-3
+        below = [int(limit + offset < trip) for offset in offsets]
+        if swap:
+            below = [1 - bit for bit in below]
+        if stray is not None and stray[0] == code:
+            below[2 + stray[1]] = 1 - below[2 + stray[1]]
+        rails += [limit + offset for offset in offsets]
+        codes += [code] * len(offsets)
+        decs += below
+        plates += [0.0] * (len(offsets) - 2) + [residue, residue]
     waves = record(rails, codes, decs, [0] * len(rails))
-    trip = np.array([threshold(code) + shift_mv.get(code, 0.0) * 1e-3 for code in range(16)])
     index = np.clip(np.floor(waves["time"] / 10e-9 + 1e-9).astype(int) - 1, 0, len(rails) - 1)
     code_now = np.array(codes)[index]
-    waves["out"] = 5.0 * (waves["vmon"] - trip[code_now])
     waves["vref"] = np.full(waves["time"].shape, 1.05)
     waves["bp"] = np.array([tap_voltage(code) for code in range(16)])[code_now] + np.array(plates)[index]
     waves["bn"] = DIVIDER_RATIO * waves["vmon"]
@@ -125,12 +130,27 @@ def trip_record(shift_mv, residue=0.0, offset_residue=0.0, swap=False):
 
 
 def test_trips_worst_error_and_settling(tmp_path, capsys):
-    write_wrdata(tmp_path / "record.txt", trip_record({5: 1.2, 9: -1.7}, residue=0.15e-3, offset_residue=0.4e-3))
+    write_wrdata(tmp_path / "record.txt", trip_record({5: 1.2, 9: -2.7}, residue=0.15e-3))
     report.trips(tmp_path)
     values = figures(capsys.readouterr().out)
-    assert values["worst_error_mv"] == pytest.approx(1.7, abs=1e-3)
+    assert values["worst_error_mv"] == pytest.approx(3.0, abs=1e-6)
     assert values["settling_mv"] == pytest.approx(0.15, abs=1e-3)
-    assert values["settling_offset_mv"] == pytest.approx(0.4, abs=1e-3)
+
+
+def test_trips_worst_error_in_either_order(tmp_path, capsys):
+    for shifts, worst in (({0: -4.2, 15: 2.2}, 4.0), ({0: 2.2, 15: -4.2}, 4.0)):
+        write_wrdata(tmp_path / "record.txt", trip_record(shifts))
+        report.trips(tmp_path)
+        values = figures(capsys.readouterr().out)
+        assert values["worst_error_mv"] == pytest.approx(worst, abs=1e-6)
+
+
+def test_trips_count_a_stray_decision_as_one_step(tmp_path, capsys):
+    write_wrdata(tmp_path / "record.txt", trip_record({}, stray=(3, 2)))
+    report.trips(tmp_path)
+    out = capsys.readouterr().out
+    assert "code 3: trip 0.89900 V" in out and "not monotonic" in out
+    assert figures(out)["worst_error_mv"] == pytest.approx(1.0, abs=1e-6)
 
 
 def test_trips_refuse_a_code_never_held_at_its_threshold(tmp_path):
@@ -148,8 +168,8 @@ def test_trips_refuse_swapped_decisions(tmp_path):
 
 
 def test_trips_refuse_a_trip_outside_the_window(tmp_path):
-    write_wrdata(tmp_path / "record.txt", trip_record({3: 4.0}))
-    with pytest.raises(WaveError, match="zero"):
+    write_wrdata(tmp_path / "record.txt", trip_record({3: -9.0}))
+    with pytest.raises(WaveError, match="code 3: DEC gives no trip"):
         report.trips(tmp_path)
 
 
