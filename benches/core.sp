@@ -41,7 +41,7 @@ rrst rstsrc rst_i 1k
 xcore vth vsig ibias fb_i fix_i aza_i cmp_i rst_i dec vdda vddd 0 core
 cdec dec 0 5f
 
-.save v(vdda) v(vddd) v(dec) v(xcore.cmp) v(xcore.cmpb) v(xcore.rst) v(xcore.rstb) v(xcore.gp) v(xcore.gn) v(xcore.op) v(xcore.on) v(xcore.xsampler.bp) v(xcore.xsampler.bn)
+.save v(vdda) v(vddd) v(dec) v(xcore.cmp) v(xcore.cmpb) v(xcore.rst) v(xcore.rstb) v(xcore.gp) v(xcore.gn) v(xcore.op) v(xcore.on) v(xcore.bp) v(xcore.bn)
 + i(vdda) i(vddd) i(vbias)
 
 .control
@@ -80,7 +80,7 @@ echo "wrong_decisions = $&wrong"
 * Preamp gain and alpha from the +5 mV and -5 mV cycles
 let gate = v(xcore.gp) - v(xcore.gn)
 let out = v(xcore.op) - v(xcore.on)
-let plate = v(xcore.xsampler.bp) - v(xcore.xsampler.bn)
+let plate = v(xcore.bp) - v(xcore.bn)
 meas tran gate_a find gate at=18.45n
 meas tran gate_b find gate at=28.45n
 meas tran gate_a0 find gate at=17.2n

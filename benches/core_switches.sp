@@ -14,7 +14,7 @@ vcmp cmp 0 0
 vcmpb cmpb 0 {vdd}
 vgp gp 0 0.75
 vgn gn 0 0.75
-xsampler vth vsig aza azab cmp cmpb gp gn vdda 0 sampler
+xsampler vth vsig aza azab cmp cmpb gp gn bp bn vdda 0 sampler
 
 * Preamp with FB closed, gate and drain both held at the passed level
 vpgp pgp 0 dc 0.75 ac 1

@@ -29,8 +29,8 @@ let flag = v(flag)
 let gp = v(xdut.xanalog.xcore.gp)
 let gn = v(xdut.xanalog.xcore.gn)
 let out = v(xdut.xanalog.xcore.op) - v(xdut.xanalog.xcore.on)
-let bp = v(xdut.xanalog.xcore.xsampler.bp)
-let bn = v(xdut.xanalog.xcore.xsampler.bn)
+let bp = v(xdut.xanalog.xcore.bp)
+let bn = v(xdut.xanalog.xcore.bn)
 let vref = v(vref)
 wrdata record.txt vdd aza testsel sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vmon pad dec flag gp gn out bp bn vref
 .endc

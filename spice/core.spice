@@ -9,7 +9,7 @@ xdrivers FB_I FIX_I AZA_I CMP_I RST_I FB FBB FIX FIXB AZA AZAB CMP CMPB RST RSTB
 xbias IBIAS VBN VDDA VSS bias
 
 * Double sampler on CP and CN
-xsampler VTH VSIG AZA AZAB CMP CMPB GP GN VDDA VSS sampler
+xsampler VTH VSIG AZA AZAB CMP CMPB GP GN BP BN VDDA VSS sampler
 
 * Preamp: pair, loads, FIX switches and replica, gate clamp
 xpreamp GP GN OP ON FIX FIXB VBN VDDA VSS preamp

@@ -24,6 +24,8 @@ C {iopin.sym} -300 -160 0 0 {name=p7 lab=GP}
 C {iopin.sym} -300 -120 0 0 {name=p8 lab=GN}
 C {iopin.sym} -300 -80 0 0 {name=p9 lab=VDDA}
 C {iopin.sym} -300 -40 0 0 {name=p10 lab=VSS}
+C {iopin.sym} -300 0 0 0 {name=p11 lab=BP}
+C {iopin.sym} -300 40 0 0 {name=p12 lab=BN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=M1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 1 {name=l1 lab=VTH}
 C {lab_pin.sym} -20 -150 0 0 {name=l2 lab=AZAB}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 200 100 200 {}
-L 4 -100 -20 -100 200 {}
-L 4 100 -20 100 200 {}
+L 4 -100 240 100 240 {}
+L 4 -100 -20 -100 240 {}
+L 4 100 -20 100 240 {}
 L 4 -120 0 -100 0 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VTH dir=in}
 T {VTH} -95 -6 0 0 0.2 0.2 {}
@@ -36,10 +36,16 @@ L 4 -120 140 -100 140 {}
 B 5 -122.5 137.5 -117.5 142.5 {name=GN dir=inout}
 T {GN} -95 134 0 0 0.2 0.2 {}
 L 4 -120 160 -100 160 {}
-B 5 -122.5 157.5 -117.5 162.5 {name=VDDA dir=inout}
-T {VDDA} -95 154 0 0 0.2 0.2 {}
+B 5 -122.5 157.5 -117.5 162.5 {name=BP dir=inout}
+T {BP} -95 154 0 0 0.2 0.2 {}
 L 4 -120 180 -100 180 {}
-B 5 -122.5 177.5 -117.5 182.5 {name=VSS dir=inout}
-T {VSS} -95 174 0 0 0.2 0.2 {}
-T {@symname} -60 205 0 0 0.2 0.2 {}
+B 5 -122.5 177.5 -117.5 182.5 {name=BN dir=inout}
+T {BN} -95 174 0 0 0.2 0.2 {}
+L 4 -120 200 -100 200 {}
+B 5 -122.5 197.5 -117.5 202.5 {name=VDDA dir=inout}
+T {VDDA} -95 194 0 0 0.2 0.2 {}
+L 4 -120 220 -100 220 {}
+B 5 -122.5 217.5 -117.5 222.5 {name=VSS dir=inout}
+T {VSS} -95 214 0 0 0.2 0.2 {}
+T {@symname} -60 245 0 0 0.2 0.2 {}
 T {@name} -100 -40 0 0 0.2 0.2 {}
