@@ -8,6 +8,10 @@ PARK_NS = 30.0
 STEP = 0.001
 LEVELS = 16
 HOLD_NS = 30.0
+
+# Cycles start about 5.1 ns past each 10 ns mark and capture DEC 8.75 ns later, so the
+# rail steps at 4.4 ns past the mark, between a capture and the next cycle
+STEP_AT_NS = 4.4
 BLOCK_NS = PARK_NS + 10.0 * LEVELS + HOLD_NS
 
 
@@ -32,6 +36,7 @@ def main():
         levels += [(PARK_NS + 10.0 * step, limit + STEP * (step - (LEVELS - 1) / 2)) for step in range(LEVELS)]
         levels += [(PARK_NS + 10.0 * LEVELS, limit)]
         for at, level in levels:
+            at += STEP_AT_NS
             rail += [(begin + at, rail[-1][1]), (begin + at + 0.1, f"{level:.5f}")]
 
         # Set the code pins at the start of the block

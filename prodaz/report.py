@@ -107,9 +107,25 @@ def startup(folder):
 # Times in a cycle: FB opens at 3.75 ns
 FEEDBACK_OPEN_NS = 3.7
 
-# Staircase levels lie 0.5 mV to 7.5 mV from the threshold, the hold sits on it
-HOLD_MV = 0.25
+# Staircase levels lie 0.5 mV to 7.5 mV from the threshold, 1 mV apart, and the hold sits on
+# it. The rail is read at the VMON pin, a fraction of a millivolt below its source, so the
+# hold is told from the staircase by order and not by level.
+STEP_MV = 1.0
+HOLD_MV = 1.0
 WINDOW_MV = 8.0
+
+
+def split_staircase(settled, limit):
+    """The rising staircase of a code's cycles near its threshold, and the cycles held after it."""
+    stairs, hold = [], []
+    for cycle in settled:
+        if abs(cycle.rail_low - limit) * 1e3 >= WINDOW_MV:
+            continue
+        if not hold and (not stairs or cycle.rail_low > stairs[-1].rail_low + STEP_MV / 2 * 1e-3):
+            stairs.append(cycle)
+        else:
+            hold.append(cycle)
+    return stairs, [cycle for cycle in hold if abs(cycle.rail_low - limit) * 1e3 < HOLD_MV]
 
 
 def trip_table(waves):
@@ -120,8 +136,7 @@ def trip_table(waves):
     for code in range(16):
         limit = threshold(code)
         settled = [cycle for cycle in cycle_list if cycle.code == code and not cycle.changed and cycle.stable]
-        stairs = [cycle for cycle in settled if HOLD_MV < abs(cycle.rail_low - limit) * 1e3 < WINDOW_MV]
-        at_threshold = [cycle for cycle in settled if abs(cycle.rail_low - limit) * 1e3 < HOLD_MV]
+        stairs, at_threshold = split_staircase(settled, limit)
         if len(stairs) < 4:
             raise WaveError(f"code {code}: only {len(stairs)} settled staircase cycles")
         if len(at_threshold) < 2:

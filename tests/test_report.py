@@ -104,7 +104,7 @@ def test_main_fails_without_a_run_folder(monkeypatch):
     assert report.main(["nothing"]) == 2
 
 
-def trip_record(shift_mv, residue=0.0, swap=False, stray=None):
+def trip_record(shift_mv, residue=0.0, swap=False, stray=None, drop_mv=0.0):
     """Per code: two cycles parked above, a staircase of 16 levels 1 mV apart, two cycles at the threshold."""
     offsets = [0.03, 0.03] + [1e-3 * (step - 7.5) for step in range(16)] + [0.0, 0.0]
     rails, codes, decs, plates = [], [], [], []
@@ -116,7 +116,7 @@ def trip_record(shift_mv, residue=0.0, swap=False, stray=None):
             below = [1 - bit for bit in below]
         if stray is not None and stray[0] == code:
             below[2 + stray[1]] = 1 - below[2 + stray[1]]
-        rails += [limit + offset for offset in offsets]
+        rails += [limit + offset - drop_mv * 1e-3 for offset in offsets]
         codes += [code] * len(offsets)
         decs += below
         plates += [0.0] * (len(offsets) - 2) + [residue, residue]
@@ -143,6 +143,14 @@ def test_trips_worst_error_in_either_order(tmp_path, capsys):
         report.trips(tmp_path)
         values = figures(capsys.readouterr().out)
         assert values["worst_error_mv"] == pytest.approx(worst, abs=1e-6)
+
+
+def test_trips_hold_read_below_its_source(tmp_path, capsys):
+    write_wrdata(tmp_path / "record.txt", trip_record({7: -2.1}, drop_mv=0.3))
+    report.trips(tmp_path)
+    out = capsys.readouterr().out
+    assert "code 7: trip 0.97770 V" in out
+    assert figures(out)["worst_error_mv"] == pytest.approx(2.3, abs=1e-6)
 
 
 def test_trips_count_a_stray_decision_as_one_step(tmp_path, capsys):
