@@ -38,6 +38,9 @@ def main():
     trip = result["trip"]
     print(f"trip {trip:.6f} V at code {CODE}, clock {DUTY:.0%} high", flush=True)
 
+    # Time the decisions on a 5 ps step
+    bench.step_ps = 5
+
     # Each decision follows a far one of the other sign, so DEC must move
     larger = LARGER * OVERDRIVE
     levels = [trip + FAR, trip - OVERDRIVE, trip - FAR, trip + OVERDRIVE,

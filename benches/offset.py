@@ -8,11 +8,12 @@ from prodaz import tap_voltage  # noqa: E402
 from prodaz.corebench import CoreBench, to_rail_mv  # noqa: E402
 from prodaz.ngspice import SimulationError  # noqa: E402
 from prodaz.search import find_trip  # noqa: E402
-from prodaz.trip import TripError, linear_estimate  # noqa: E402
+from prodaz.trip import TripError  # noqa: E402
 
 CODE = 7
 SPREAD = 3e-3
 STEP = 0.2e-3
+RAW_STEP = 0.1e-3
 
 
 def main():
@@ -29,16 +30,16 @@ def main():
     alpha = (normal.gate_step(0, 1) - normal.gate_step(0, 0)) / (2 * 2 * SPREAD)
     gain = result["slope"] / (2 * alpha)
 
-    # Raw trip with AZ_DIS: it must move by the offset that auto-zero stored on the gates,
-    # so the raw search is centred where that offset puts it
+    # Raw trip with AZ_DIS, from decisions as well: it must move by the offset that auto-zero
+    # stored on the gates, so the search is centred there, on a finer step because the error
+    # allowed is a fraction of a millivolt
     stored = 0.5 * (normal.stored(0, 0) + normal.stored(0, 1))
     expected = stored / (2 * alpha)
-    centre = result["estimate"] + expected
     raw = CoreBench("raw", vth, raw=True)
-    levels = [centre - SPREAD, centre + SPREAD]
-    _, outputs = raw.run(levels)
-    raw_trip, _ = linear_estimate(levels, outputs)
-    moved = raw_trip - result["estimate"]
+    raw_result = find_trip(raw.run, centre=result["trip"] + expected, spread=SPREAD, step=RAW_STEP, seed=False)
+    print(f"raw trip {raw_result['trip']:.6f} V after {raw_result['staircases']} staircases, "
+          f"monotonic {raw_result['monotonic']}", flush=True)
+    moved = raw_result["trip"] - result["trip"]
 
     print(f"alpha = {alpha:.4f}")
     print(f"gain = {gain:.3f}")

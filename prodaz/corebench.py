@@ -23,6 +23,10 @@ class PhaseBench:
     core = "xcore"
     sources = ["core.spice"]
 
+    # Trip searches read settled levels, where a 20 ps step moves the preamp output by
+    # under 0.02 mV; timing benches set a finer one
+    step_ps = 20
+
     def __init__(self, name, duty=0.5, raw=False):
         self.name = name
         self.duty = duty
@@ -66,7 +70,7 @@ class PhaseBench:
             f"vrst rst_i 0 {pwl(edges('rst', cycles, self.duty), high)}",
             "cdec dec 0 5f",
             f".save v(dec) v({core}.op) v({core}.on) v({core}.gp) v({core}.gn)",
-            f".tran 5p {10.0 * cycles:.1f}n",
+            f".tran {self.step_ps}p {10.0 * cycles:.1f}n",
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",

@@ -5,22 +5,24 @@ import numpy as np
 from .trip import TripError, linear_estimate, staircase_trip
 
 
-def find_trip(run, centre, spread, step, count=12, tries=4):
+def find_trip(run, centre, spread, step, count=12, tries=4, seed=True):
     """Trip level of a comparator that `run(levels)` simulates.
 
     `run` takes a rising list of input levels, one decision cycle each, and returns
     (decisions, preamp outputs) for them. The first run, at centre -/+ spread, gives a
     linear estimate; staircases of `count` levels `step` apart then close in on the
     trip, moving by one window less its shared edge when they miss it, at most `tries`
-    times.
+    times. Without `seed`, the staircases start at `centre` itself.
     """
     if spread <= 0 or step <= 0 or count < 2 or tries < 1:
         raise ValueError("spread, step, count and tries must be positive")
 
     # Seed from the preamp output at two levels
-    levels = [centre - spread, centre + spread]
-    decisions, outputs = run(levels)
-    estimate, slope = linear_estimate(levels, outputs)
+    estimate, slope = centre, None
+    if seed:
+        levels = [centre - spread, centre + spread]
+        decisions, outputs = run(levels)
+        estimate, slope = linear_estimate(levels, outputs)
 
     # Close in with staircases around the estimate; windows that move share their edge level
     window = estimate + step * (np.arange(count) - (count - 1) / 2)

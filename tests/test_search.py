@@ -67,3 +67,11 @@ def test_windows_that_bracket_the_trip_between_them():
     result = find_trip(run, centre=0.8011, spread=4e-3, step=0.2e-3)
     assert result["trip"] == pytest.approx(0.8, abs=0.2e-3)
     assert result["staircases"] == 2 and not result["monotonic"]
+
+
+def test_unseeded_search_starts_at_the_centre():
+    calls = []
+    result = find_trip(comparator(0.60042, calls=calls), centre=0.6, spread=4e-3, step=0.1e-3, seed=False)
+    assert result["trip"] == pytest.approx(0.60042, abs=0.05e-3)
+    assert result["slope"] is None and result["staircases"] == 1
+    assert len(calls) == 1 and min(calls[0]) < 0.6 < max(calls[0])
