@@ -137,3 +137,23 @@ At slow and at fast with code 0, the flag bench stopped with "time reversal in I
 VPI", which voids the run. CODE and TEST changed on a CLK edge, at the same instant as the
 pad's 0.1 ns step, and the solver took back a step across the co-simulator's event. The pins
 now change between CLK edges and the pad steps 5 ns earlier, before it is selected.
+
+Trip points from decisions
+--------------------------
+The trips bench first took each trip point from the zero of the preamp output and only
+checked DEC 3 mV either side. At the slow corner that put code 0 6.4 mV below nominal, and
+DEC read above at 3 mV below, so the run stopped with an error. The bench now climbs a
+staircase of 16 decisions 1 mV apart through every threshold, in the same transient. Its
+first version stepped the rail 10 ns apart but on the 10 ns marks, which fall inside the
+cycles (they start 5.1 ns past a mark), so every cycle saw two levels and none counted as
+settled. The rail now steps 4.4 ns past each mark, between a capture and the next cycle.
+VMON reads 0.28 mV below its source through the bench's 5 ohm, so the hold at the threshold
+is told from the staircase by its order and not by its level.
+
+With decisions, the trips lie within -1.4 and -0.3 mV of nominal at every corner (trips
+bench at tt, slow and fast, ``signoff sim signoff/droop.toml trips --corner X``), resolved to
+the 1 mV step. The error no longer grows at low codes: the code-0 figure at slow came from
+the preamp output, read while the gates' common level was still settling, and not from the
+comparator's decision. The remaining shift of about -1 mV has the sign and size of the nominal
+core's own offset at the rail (-0.41 mV in the offset bench at typical, without mismatch) plus
+the settling residue of the plates.
