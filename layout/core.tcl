@@ -67,6 +67,38 @@ proc device {name gencell x y args} {
     return $cell
 }
 
+# Label position of a placed instance's terminal, as {x y}
+proc where {instance label} {
+    findlabel $instance/$label
+    set corners [box values]
+    return [list [lindex $corners 0] [lindex $corners 1]]
+}
+
+# MOS device (one finger) with its diffusion centred on x, yc; records the
+# left and right strips and the gate pad in the array "at"
+proc mos {name gencell x yc args} {
+    global at
+    device $name $gencell $x $yc {*}$args
+    set shift [expr {$yc - [lindex [where $name D] 1]}]
+    if {abs($shift) > 0.001} {
+        select cell $name
+        if {$shift > 0} {move n [g $shift]um} else {move s [g [expr {-$shift}]]um}
+    }
+    set at($name,left) [where $name D]
+    set at($name,right) [where $name S]
+    set at($name,gate) [where $name G]
+    select clear
+}
+
+proc x_of {name terminal} {
+    global at
+    return [lindex $at($name,$terminal) 0]
+}
+proc y_of {name terminal} {
+    global at
+    return [lindex $at($name,$terminal) 1]
+}
+
 cellname create core
 load core
 
@@ -165,3 +197,111 @@ vwire metal7 $x_gp $y_upper $y_exit 2.0
 vwire metal7 $x_gn $y_lower $y_exit 2.0
 vwire metal4 $x_bp $y_upper $y_exit
 vwire metal4 $x_bn $y_lower $y_exit
+
+# ---------------------------------------------------------------------------
+# Switch strip below the array: transmission-gate columns, PMOS row on top
+# (gate pads up), NMOS row below (gate pads down); each column's two strips
+# run straight through the gap on Metal2 and meet their nets on Metal3 tracks
+set strip_pitch 1.6
+set y0 [expr {$array_bottom - 17.3}]
+set yPb [expr {$y0 + 3.4}]
+
+# Columns: PMOS name width gate, NMOS name width gate, left net, right net
+set columns {
+    {sM1  4 AZAB sM2  1   AZA  VTH  BP}
+    {sM9  2 AZA  sM10 0.5 AZAB BP   BP}
+    {sM3  4 CMPB sM4  1   CMP  VSIG BP}
+    {sM11 2 CMP  sM12 0.5 CMPB BP   BP}
+    {pM8  4 FIXB pM9  1   FIX  VFIX GP}
+    {fM16 2 FB   fM17 0.5 FBB  GP   GP}
+    {fM4  4 FBB  fM5  1   FB   ON   GP}
+    {fM6  4 FBB  fM7  1   FB   GN   OP}
+    {fM18 2 FB   fM19 0.5 FBB  GN   GN}
+    {pM10 4 FIXB pM11 1   FIX  GN   VFIX}
+    {sM13 2 AZA  sM14 0.5 AZAB BN   BN}
+    {sM5  4 AZAB sM6  1   AZA  BN   VSIG}
+    {sM15 2 CMP  sM16 0.5 CMPB BN   BN}
+    {sM7  4 CMPB sM8  1   CMP  BN   VTH}
+}
+
+# Metal3 tracks: gap between the rows, above the PMOS row, below the NMOS row
+foreach {net k} {VTH 0 VSIG 1 BP 2 BN 2 GP 3 GN 3 ON 4 OP 4 VFIX 5} {
+    set gap_track($net) [expr {$y0 + 0.45 + 0.5 * $k}]
+}
+foreach {net k} {RST 0 RSTB 1 AZA 2 AZAB 3 CMP 4 CMPB 5 FB 6 FBB 7 FIXB 8} {
+    set top_track($net) [expr {$yPb + 9.8 - 0.5 * $k}]
+}
+foreach {net k} {AZA 0 AZAB 1 CMP 2 CMPB 3 FB 4 FBB 5 FIX 6} {
+    set bottom_track($net) [expr {$y0 - 2.2 - 0.5 * $k}]
+}
+
+# Extent of every track, widened as vias land on it
+proc reach {table net x} {
+    global span
+    set key $table,$net
+    if {![info exists span($key)]} {
+        set span($key) [list $x $x]
+    } else {
+        lassign $span($key) low high
+        set span($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    }
+}
+
+set strip_left [expr {$x_mid - 6.5 * $strip_pitch}]
+set index 0
+foreach column $columns {
+    lassign $column pname pwidth pgate nname nwidth ngate left right
+    set x [expr {$strip_left + $index * $strip_pitch}]
+    mos $pname sg13_lv_pmos $x [expr {$yPb + $pwidth / 2.0}] w $pwidth l 0.13 nf 1 guard 0 topc 1 botc 0
+    # The kit's generator puts the gate via too close to the strips' vias on
+    # a 0.5 um device, so that gate gets a Metal1 tail and its own via below
+    if {$nwidth < 1} {set gatevia 0} else {set gatevia 100}
+    mos $nname sg13_lv_nmos $x [expr {$y0 - $nwidth / 2.0}] w $nwidth l 0.13 nf 1 guard 0 topc 0 botc 1 viagate $gatevia
+    if {!$gatevia} {
+        set at($nname,gate) [list [x_of $nname gate] [expr {$y0 - 1.18}]]
+        rect metal1 [expr {$x - 0.1}] [expr {$y0 - 1.18}] [expr {$x + 0.1}] [expr {$y0 - 0.72}]
+        via 1 $x [expr {$y0 - 1.18}]
+    }
+
+    # Strips through the gap, each to its net's track
+    foreach side {left right} net [list $left $right] {
+        set xs [x_of $pname $side]
+        vwire metal2 $xs [y_of $nname $side] [y_of $pname $side]
+        via 2 $xs $gap_track($net)
+        reach gap $net $xs
+    }
+
+    # Gate pads out to the phase tracks
+    vwire metal2 [x_of $pname gate] [y_of $pname gate] $top_track($pgate)
+    via 2 [x_of $pname gate] $top_track($pgate)
+    reach top $pgate [x_of $pname gate]
+    vwire metal2 [x_of $nname gate] [y_of $nname gate] $bottom_track($ngate)
+    via 2 [x_of $nname gate] $bottom_track($ngate)
+    reach bottom $ngate [x_of $nname gate]
+    incr index
+}
+set strip_right [expr {$strip_left + 13 * $strip_pitch}]
+
+# Well and body ties of the strip: ntap (VDDA) above the PMOS row, ptap (VSS) below the NMOS row
+proc tap_strip {kind x1 x2 y} {
+    # Diffusion 0.36 um tall centred on y, contacts and Metal1 along it
+    if {$kind eq "n"} {set diffusion nsd; set contact nsc} else {set diffusion psd; set contact psc}
+    rect $diffusion $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
+    rect metal1 [expr {$x1 + 0.02}] [expr {$y - 0.13}] [expr {$x2 - 0.02}] [expr {$y + 0.13}]
+    rect $contact [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
+}
+set strip_ntap [expr {$yPb + 4.98}]
+set strip_ptap [expr {$y0 - 1.67}]
+tap_strip n [expr {$strip_left - 0.6}] [expr {$strip_right + 0.6}] $strip_ntap
+tap_strip p [expr {$strip_left - 0.6}] [expr {$strip_right + 0.6}] $strip_ptap
+rect nwell [expr {$strip_left - 0.9}] [expr {$yPb - 0.31}] [expr {$strip_right + 0.9}] [expr {$strip_ntap + 0.42}]
+
+# Draw the tracks of the strip
+proc draw_tracks {table} {
+    global span ${table}_track
+    foreach key [array names span $table,*] {
+        set net [lindex [split $key ,] 1]
+        lassign $span($key) low high
+        hwire metal3 [set ${table}_track($net)] $low $high
+    }
+}
