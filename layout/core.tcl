@@ -47,6 +47,10 @@ proc via {n x y} {
 proc stack {lo hi x y} {
     for {set n $lo} {$n < $hi} {incr n} {
         via $n $x $y
+        if {$n > $lo && $n < 5} {
+            # A landing pad alone would be under the minimum area
+            rect metal$n [expr {$x - 0.145}] [expr {$y - 0.26}] [expr {$x + 0.145}] [expr {$y + 0.26}]
+        }
     }
 }
 
@@ -304,4 +308,132 @@ proc draw_tracks {table} {
         lassign $span($key) low high
         hwire metal3 [set ${table}_track($net)] $low $high
     }
+}
+
+# ---------------------------------------------------------------------------
+# Phase drivers, left of the strip on VDDD: per phase two inverters to X,
+# an always-on transmission gate and an inverter to XB; PMOS gate pads face
+# the NMOS ones, and each inverter's gates share one Metal2 line
+set yNd [expr {$y0 + 0.3}]
+set yPd [expr {$yNd + 2.4}]
+set drivers_left 2.0
+set driver_pitch 6.9
+set vss_rail_drivers [expr {$yNd - 1.6}]
+set vddd_rail [expr {$yPd + 2.6}]
+
+proc inverter {name x pwidth nwidth} {
+    global yNd yPd vss_rail_drivers vddd_rail
+    mos ${name}p sg13_lv_pmos $x [expr {$yPd + $pwidth / 2.0}] w $pwidth l 0.13 nf 1 guard 0 topc 0 botc 1
+    gate_down_nmos ${name}n $x $nwidth
+
+    # Gates, output, sources to the rails
+    vwire metal2 $x [y_of ${name}p gate] [y_of ${name}n gate]
+
+    # Output on Metal3, held 0.75 um right of the gate line so that a via
+    # can land on that line
+    set xr [x_of ${name}p right]
+    set xo [expr {$x + 0.75}]
+    foreach device [list ${name}p ${name}n] {
+        via 2 $xr [y_of $device right]
+        hwire metal3 [y_of $device right] $xr $xo
+    }
+    vwire metal3 $xo [y_of ${name}n right] [y_of ${name}p right]
+    set xs [x_of ${name}p left]
+    rect metal1 [expr {$xs - 0.13}] [y_of ${name}p left] [expr {$xs + 0.13}] $vddd_rail
+    rect metal1 [expr {$xs - 0.13}] $vss_rail_drivers [expr {$xs + 0.13}] [y_of ${name}n left]
+}
+
+# NMOS of the drivers, gate pad up; a 0.5 um device gets its gate via above the pad
+proc gate_down_nmos {name x width} {
+    global at yNd
+    if {$width < 1} {set gatevia 0} else {set gatevia 100}
+    mos $name sg13_lv_nmos $x [expr {$yNd - $width / 2.0}] w $width l 0.13 nf 1 guard 0 topc 1 botc 0 viagate $gatevia
+    if {!$gatevia} {
+        rect metal1 [expr {$x - 0.1}] [expr {$yNd + 0.22}] [expr {$x + 0.1}] [expr {$yNd + 0.68}]
+        via 1 $x [expr {$yNd + 0.68}]
+        set at($name,gate) [list $x [expr {$yNd + 0.68}]]
+
+        # Lengthen the short strips to the minimum Metal2 area
+        foreach side {left right} {
+            vwire metal2 [x_of $name $side] [expr {$yNd - 0.7}] [expr {$yNd - 0.13}]
+        }
+    }
+}
+
+set phases {FB FIX AZA CMP RST}
+set index 0
+foreach phase $phases {
+    set x1 [expr {$drivers_left + $index * $driver_pitch}]
+    set x2 [expr {$x1 + 1.4}]
+    set x3 [expr {$x1 + 3.3}]
+    set x4 [expr {$x1 + 5.3}]
+    inverter d${phase}1 $x1 1 0.5
+    inverter d${phase}2 $x2 2 1
+    inverter d${phase}4 $x4 2 1
+
+    # First inverter into the second
+    set y [expr {$yNd + 1.2}]
+    hwire metal3 $y [expr {$x1 + 0.75}] $x2
+    via 2 $x2 $y
+
+    # Always-on transmission gate, its NMOS set 0.8 um right of its PMOS so
+    # that each gate line passes beside the other device
+    set xn [expr {$x3 + 0.8}]
+    mos d${phase}3p sg13_lv_pmos $x3 [expr {$yPd + 0.5}] w 1 l 0.13 nf 1 guard 0 topc 0 botc 1
+    gate_down_nmos d${phase}3n $xn 0.5
+    vwire metal2 $x3 [y_of d${phase}3p gate] $vss_rail_drivers
+    via 1 $x3 $vss_rail_drivers
+    vwire metal2 $xn [y_of d${phase}3n gate] $vddd_rail
+    via 1 $xn $vddd_rail
+    set ya [expr {$yNd + 0.7}]
+    set yb [expr {$yNd + 1.95}]
+    foreach side {left right} yjog [list $ya $yb] {
+        set xp [x_of d${phase}3p $side]
+        set xq [x_of d${phase}3n $side]
+        via 2 $xp [y_of d${phase}3p $side]
+        via 2 $xq [y_of d${phase}3n $side]
+        vwire metal3 $xp [y_of d${phase}3p $side] $yjog
+        hwire metal3 $yjog $xp $xq
+        vwire metal3 $xq $yjog [y_of d${phase}3n $side]
+    }
+
+    # Gate's output into the last inverter
+    hwire metal3 $ya [x_of d${phase}3n right] $x4
+    via 2 $x4 $ya
+
+    # Input on Metal1 from the first inverter's gate line to the gate's left side
+    set ym [expr {$yNd + 1.45}]
+    set xin [expr {$x3 - 0.55}]
+    hwire metal1 $ym $x1 $xin
+    via 1 $x1 $ym
+    stack 1 3 $xin $ym
+    hwire metal3 $ym $xin [x_of d${phase}3p left] 0.29
+    set input($phase) [list [expr {($x1 + $xin) / 2.0}] $ym]
+    set output($phase) [expr {$x2 + 0.75}]
+    set output(${phase}B) [expr {$x4 + 0.75}]
+    incr index
+}
+set drivers_right [expr {$drivers_left + 4 * $driver_pitch + 6.0}]
+tap_strip p [expr {$drivers_left - 0.8}] $drivers_right $vss_rail_drivers
+tap_strip n [expr {$drivers_left - 0.8}] $drivers_right $vddd_rail
+rect nwell [expr {$drivers_left - 1.1}] [expr {$yPd - 0.31}] [expr {$drivers_right + 0.3}] [expr {$vddd_rail + 0.42}]
+
+# Risers from the drivers to the strip's phase tracks; RST and RSTB pass
+# over the strip to the latch
+reach top RST [expr {$strip_right + 3.0}]
+reach top RSTB [expr {$strip_right + 3.0}]
+set y_out [expr {$yNd + 1.2}]
+foreach net {FB FBB FIX FIXB AZA AZAB CMP CMPB RST RSTB} {
+    set x $output($net)
+    via 3 $x $y_out
+    set ends [list $y_out]
+    foreach table {top bottom} {
+        if {[info exists ${table}_track($net)] && [info exists span($table,$net)]} {
+            set y [set ${table}_track($net)]
+            via 3 $x $y
+            reach $table $net $x
+            lappend ends $y
+        }
+    }
+    vwire metal4 $x [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
 }
