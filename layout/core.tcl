@@ -196,7 +196,7 @@ via 6 $x_gp $y_upper
 via 6 $x_gn $y_lower
 via 4 $x_bp $y_upper
 via 4 $x_bn $y_lower
-set y_exit [expr {$ring_bottom - 2.0}]
+set y_exit [expr {$ring_bottom - 3.0}]
 vwire metal7 $x_gp $y_upper $y_exit 2.0
 vwire metal7 $x_gn $y_lower $y_exit 2.0
 vwire metal4 $x_bp $y_upper $y_exit
@@ -437,3 +437,149 @@ foreach net {FB FBB FIX FIXB AZA AZAB CMP CMPB RST RSTB} {
     }
     vwire metal4 $x [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
 }
+
+# ---------------------------------------------------------------------------
+# Preamp rows below the strip, both with gate pads up and strips down:
+# the input pair row (ABBAABBA with dummies, clamps and the replica device)
+# and the mirror row of 2/1 um units
+proc hang {name gencell x ytop width length gate left right gates strips} {
+    global ${gates}_track ${strips}_track
+    if {$width < 1} {set gatevia 0} else {set gatevia 100}
+    mos $name $gencell $x [expr {$ytop - $width / 2.0}] w $width l $length nf 1 guard 0 topc 1 botc 0 viagate $gatevia
+    set xg [x_of $name gate]
+    set yg [y_of $name gate]
+    set yt [set ${gates}_track($gate)]
+    vwire metal2 $xg $yg $yt
+    via 2 $xg $yt
+    reach $gates $gate $xg
+    foreach side {left right} net [list $left $right] {
+        set xs [x_of $name $side]
+        set ys [set ${strips}_track($net)]
+        vwire metal2 $xs [y_of $name $side] $ys
+        via 2 $xs $ys
+        reach $strips $net $xs
+    }
+}
+
+set y_pair [expr {$y0 - 8.9}]
+set y_mirror [expr {$y0 - 22.6}]
+foreach {net k} {GP 0 GN 1 VFIX 2 VSS 3} {
+    set c1_track($net) [expr {$y0 - 6.0 - 0.5 * $k}]
+}
+foreach {net k} {ON 0 OP 1 GP 2 GN 3 VFIX 4 TAIL 5 RTAIL 6 VSS 7 VBN 8 IBIAS 9 VDDA 10} {
+    set c2_track($net) [expr {$y_pair - 6.5 - 0.5 * $k}]
+}
+foreach {net k} {VSS 0 TAIL 1 RTAIL 2 IBIAS 3 LT 4} {
+    set c3_track($net) [expr {$y_mirror - 3.3 - 0.5 * $k}]
+}
+
+# Input pair: A is the GP half (drain ON), B the GN half (drain OP)
+set pair_pitch 1.4
+set pair {
+    {pM14 sg13_lv_nmos 1 0.13 GP  GP  GN}
+    {pD1  sg13_lv_nmos 6 0.2  VSS VSS VSS}
+    {pM1a sg13_lv_nmos 6 0.2  GP  ON  TAIL}
+    {pM2a sg13_lv_nmos 6 0.2  GN  OP  TAIL}
+    {pM2b sg13_lv_nmos 6 0.2  GN  OP  TAIL}
+    {pM1b sg13_lv_nmos 6 0.2  GP  ON  TAIL}
+    {pM1c sg13_lv_nmos 6 0.2  GP  ON  TAIL}
+    {pM2c sg13_lv_nmos 6 0.2  GN  OP  TAIL}
+    {pM2d sg13_lv_nmos 6 0.2  GN  OP  TAIL}
+    {pM1d sg13_lv_nmos 6 0.2  GP  ON  TAIL}
+    {pD2  sg13_lv_nmos 6 0.2  VSS VSS VSS}
+    {pM15 sg13_lv_nmos 1 0.13 GN  GN  GP}
+    {pM12 sg13_lv_nmos 6 0.2  VFIX VFIX RTAIL}
+}
+set index -2
+foreach device $pair {
+    lassign $device name gencell width length gate left right
+    hang $name $gencell [expr {$x_mid + ($index - 3.5) * $pair_pitch}] $y_pair $width $length $gate $left $right c1 c2
+    incr index
+}
+set pair_left [expr {$x_mid - 5.5 * $pair_pitch - 0.8}]
+set pair_right [expr {$x_mid + 6.5 * $pair_pitch + 0.8}]
+tap_strip p $pair_left $pair_right [expr {$y_pair + 0.9}]
+
+# Mirror: bias diode, tail units, replica tail and MOS decaps, all 2/1 um
+# units sharing one gate line VBN
+set mirror_pitch 2.0
+set mirror {
+    {mD1  sg13_lv_nmos 2 1 VSS   VSS   VSS}
+    {bM1  sg13_lv_nmos 2 1 IBIAS IBIAS VSS}
+    {pM3a sg13_lv_nmos 2 1 VBN   TAIL  VSS}
+    {pM3b sg13_lv_nmos 2 1 VBN   TAIL  VSS}
+    {pM3c sg13_lv_nmos 2 1 VBN   TAIL  VSS}
+    {pM3d sg13_lv_nmos 2 1 VBN   TAIL  VSS}
+    {pM3e sg13_lv_nmos 2 1 VBN   TAIL  VSS}
+    {pM3f sg13_lv_nmos 2 1 VBN   TAIL  VSS}
+    {pM3g sg13_lv_nmos 2 1 VBN   TAIL  VSS}
+    {pM13 sg13_lv_nmos 2 1 VBN   RTAIL VSS}
+    {mD2  sg13_lv_nmos 2 1 VSS   VSS   VSS}
+}
+set index 0
+foreach device $mirror {
+    lassign $device name gencell width length gate left right
+    hang $name $gencell [expr {$x_mid + ($index - 5) * $mirror_pitch}] $y_mirror $width $length $gate $left $right c2 c3
+    incr index
+}
+set mirror_left [expr {$x_mid - 5 * $mirror_pitch - 1.2}]
+set mirror_right [expr {$x_mid + 5 * $mirror_pitch + 1.2}]
+tap_strip p $mirror_left $mirror_right [expr {$y_mirror - 2.6}]
+
+# Bias decaps beside the mirror: VBN to VSS, VDDA to VSS
+hang bM2 sg13_lv_nmos [expr {$x_mid - 14.4}] $y_mirror 4 4 VBN VSS VSS c2 c3
+hang bM3 sg13_lv_nmos [expr {$x_mid - 20.0}] $y_mirror 4 4 VDDA VSS VSS c2 c3
+
+# ---------------------------------------------------------------------------
+# Metal4 risers between the array, the strip's gap and the preamp channels
+proc riser {x net levels} {
+    # levels: list of table names; gap, c1, c2, c3
+    set ys {}
+    foreach table $levels {
+        global ${table}_track
+        set y [set ${table}_track($net)]
+        via 3 $x $y
+        reach $table $net $x
+        lappend ys $y
+    }
+    vwire metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+}
+
+# GP and GN come down TopMetal2 from the array
+foreach net {GP GN} x [list $x_gp $x_gn] {
+    stack 4 7 $x $y_exit
+    vwire metal4 $x $y_exit $gap_track($net)
+    riser $x $net {gap c1 c2}
+}
+foreach net {BP BN} x [list $x_bp $x_bn] {
+    vwire metal4 $x $y_exit $gap_track($net)
+    riser $x $net {gap}
+}
+riser [expr {$x_mid - 2.0}] ON {gap c2}
+riser [expr {$x_mid + 2.0}] OP {gap c2}
+riser [expr {$x_mid + 3.0}] VFIX {gap c1 c2}
+riser [expr {$x_mid - 3.3}] TAIL {c2 c3}
+riser [expr {$x_mid + 8.4}] RTAIL {c2 c3}
+riser [expr {$x_mid - 9.5}] IBIAS {c2 c3}
+
+# ---------------------------------------------------------------------------
+# Supplies: a VSS spine right of the rows, a VDDA spine left of them
+set x_vss [expr {$x_mid + 12.0}]
+set x_vdda [expr {$x_mid - 12.0}]
+set vss_top [expr {$ring_bottom + 0.84}]
+stack 4 6 $x_vss $vss_top
+foreach y [list $strip_ptap [expr {$y_pair + 0.9}] [expr {$y_mirror - 2.6}]] {
+    rect metal1 [expr {$x_mid + 9.0}] [expr {$y - 0.13}] [expr {$x_vss + 0.2}] [expr {$y + 0.13}]
+    stack 1 4 $x_vss $y
+}
+riser $x_vss VSS {c1 c2 c3}
+vwire metal3 $x_vss [expr {$y_pair + 0.9}] $c1_track(VSS) 0.29
+vwire metal4 $x_vss $vss_top $c3_track(VSS)
+
+# Drivers' VSS rail joins the strip's ptap on Metal1
+rect metal1 [expr {$drivers_right - 0.5}] [expr {$strip_ptap - 0.13}] [expr {$strip_left - 0.5}] [expr {$vss_rail_drivers + 0.13}]
+
+stack 1 4 $x_vdda $strip_ntap
+rect metal1 $x_vdda [expr {$strip_ntap - 0.13}] [expr {$strip_left - 0.3}] [expr {$strip_ntap + 0.13}]
+riser $x_vdda VDDA {c2}
+vwire metal4 $x_vdda $strip_ntap $c2_track(VDDA)
