@@ -583,3 +583,80 @@ stack 1 4 $x_vdda $strip_ntap
 rect metal1 $x_vdda [expr {$strip_ntap - 0.13}] [expr {$strip_left - 0.3}] [expr {$strip_ntap + 0.13}]
 riser $x_vdda VDDA {c2}
 vwire metal4 $x_vdda $strip_ntap $c2_track(VDDA)
+
+# ---------------------------------------------------------------------------
+# rppd resistors (bar 0), tops in one row: loads R1 and R2, the replica's
+# 37 kOhm in four segments, the bias filter's 19.7 kOhm in two, dummies at
+# both ends. Segments are shortened for their extra end contacts: the
+# replica's by 0.8% of length (LVS allows 1%), which leaves it 0.4% high.
+set res_x0 8.0
+set res_pitch 1.5
+set y_rtop [expr {$y0 - 6.5}]
+set resistors {
+    {rD1  20.5   VSS   VSS}
+    {bR1a 18.865 IBIAS {}}
+    {bR1b 18.865 VBN   {}}
+    {pR3d 17.8   VFIX  {}}
+    {pR3c 17.8   {}    {}}
+    {pR3b 17.8   {}    {}}
+    {pR3a 17.8   VDDA  {}}
+    {pR1  20.5   VDDA  ON}
+    {pR2  20.5   VDDA  OP}
+    {rD2  20.5   VSS   VSS}
+}
+set index 0
+foreach resistor $resistors {
+    lassign $resistor name length top bottom
+    set x [expr {$res_x0 + $index * $res_pitch}]
+    device $name rppd $x [expr {$y_rtop - $length / 2.0 - 0.28}] w 0.5 l $length bar 0 guard 0
+    set head($name,top) [where $name R1]
+    set head($name,bottom) [where $name R2]
+    set head($name,x) $x
+
+    # Heads a little longer than the kit's, for the minimum Metal2 area
+    foreach end {top bottom} {
+        set y [lindex $head($name,$end) 1]
+        rect metal2 [expr {$x - 0.18}] [expr {$y - 0.23}] [expr {$x + 0.18}] [expr {$y + 0.23}]
+    }
+    incr index
+}
+
+# Chains on Metal2 between neighbouring heads
+foreach {first second end} {pR3a pR3b bottom pR3b pR3c top pR3c pR3d bottom bR1a bR1b bottom} {
+    hwire metal2 [lindex $head($first,$end) 1] $head($first,x) $head($second,x) 0.3
+}
+
+# VDDA rail above the heads, clear of the dummy beside the loads
+set y_vdda_rail [expr {$y_rtop + 0.6}]
+hwire metal2 $y_vdda_rail $head(pR3a,x) $x_vdda 0.3
+foreach name {pR3a pR1 pR2} {
+    vwire metal2 $head($name,x) $y_rtop $y_vdda_rail 0.3
+}
+stack 2 4 $x_vdda $y_vdda_rail
+
+# Heads to the preamp channel on Metal4
+foreach {name end net} {bR1a top IBIAS bR1b top VBN pR3d top VFIX pR1 bottom ON pR2 bottom OP rD1 top VSS rD2 top VSS} {
+    set x $head($name,x)
+    set y [lindex $head($name,$end) 1]
+    stack 2 4 $x $y
+    via 3 $x $c2_track($net)
+    reach c2 $net $x
+    vwire metal4 $x $y $c2_track($net)
+}
+foreach name {rD1 rD2} {
+    set x $head($name,x)
+    stack 2 4 $head($name,x) [lindex $head($name,bottom) 1]
+    vwire metal4 $x [lindex $head($name,bottom) 1] [lindex $head($name,top) 1]
+}
+
+# ---------------------------------------------------------------------------
+# Ports, each labelled on a shape of this cell
+pin VTH metal3 [lindex $span(gap,VTH) 0] $gap_track(VTH)
+pin VSIG metal3 [lindex $span(gap,VSIG) 0] $gap_track(VSIG)
+pin IBIAS metal4 [expr {$x_mid - 9.5}] [expr {($c2_track(IBIAS) + $c3_track(IBIAS)) / 2.0}]
+foreach phase $phases {
+    pin ${phase}_I metal1 {*}$input($phase)
+}
+pin VDDA metal4 $x_vdda [expr {$y0 - 3.0}]
+pin VDDD metal1 [expr {$drivers_left + 1.0}] $vddd_rail
+pin VSS metal4 $x_vss [expr {$y0 - 3.0}]
