@@ -7,7 +7,7 @@ E {}
 T {PMOS W for 2.5 kOhm at ss, 0.7175 V, small kick} -60 -260 0 0 0.2 0.2 {}
 T {NMOS half for low levels at tt and ff} -60 120 0 0 0.2 0.2 {}
 T {half-size dummies on the plate side cancel the kick of each edge} -60 520 0 0 0.2 0.2 {}
-T {351 fF for alpha above 0.75} 1140 -280 0 0 0.2 0.2 {}
+T {351 fF for alpha above 0.75, four 7.65 um units as drawn} 1140 -280 0 0 0.2 0.2 {}
 T {bottom-plate and switch wiring estimate} 1340 -280 0 0 0.2 0.2 {}
 T {gate wire estimate} 1580 120 0 0 0.2 0.2 {}
 T {S_thr_P} -20 -320 0 0 0.3 0.3 {}
@@ -66,10 +66,10 @@ C {lab_pin.sym} 920 20 0 1 {name=l29 lab=VTH}
 C {lab_pin.sym} 880 50 0 0 {name=l30 lab=CMP}
 C {lab_pin.sym} 920 80 0 1 {name=l31 lab=BN}
 C {lab_pin.sym} 920 50 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1200 -150 0 0 {name=C1 model=cap_cmim w=15.3e-6 l=15.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 -150 0 0 {name=C1 model=cap_cmim w=7.65e-6 l=7.65e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1200 -180 0 1 {name=l33 lab=GP}
 C {lab_pin.sym} 1200 -120 0 1 {name=l34 lab=BP}
-C {sg13g2_pr/cap_cmim.sym} 1200 50 0 0 {name=C2 model=cap_cmim w=15.3e-6 l=15.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 50 0 0 {name=C2 model=cap_cmim w=7.65e-6 l=7.65e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1200 20 0 1 {name=l35 lab=GN}
 C {lab_pin.sym} 1200 80 0 1 {name=l36 lab=BN}
 C {sg13g2_pr/cap_cpara.sym} 1400 -150 0 0 {name=C3 model=cparasitic C=6f spiceprefix=X}
