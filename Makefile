@@ -6,9 +6,9 @@ BUILD := build
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists rtl test clean signoff channel plots
+.PHONY: all netlists rtl test clean signoff channel plots layout core-netlist layout-png margins
 
-all: netlists rtl
+all: netlists rtl layout core-netlist
 
 # xschem leaf netlists, each a .subckt of its own
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc
@@ -18,6 +18,37 @@ $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit for $*"; cat $(BUILD)/xschem/$*.log; exit 1; }
 
 netlists: $(NETLISTS)
+
+# Drawn core: Magic draws it from the kit's generators, KLayout adds the
+# EXTBlock layer that Magic leaves out of an rppd
+MAGIC ?= magic
+KLAYOUT ?= klayout
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYER_PROPERTIES = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+layout: $(BUILD)/gds/core.gds
+
+$(BUILD)/gds/core.gds: layout/core.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	CORE_GDS=$(BUILD)/gds/core_magic.gds $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl \
+		</dev/null >$(BUILD)/gds/core.log 2>&1 || { cat $(BUILD)/gds/core.log; exit 1; }
+	@grep '^core:' $(BUILD)/gds/core.log
+	$(PYTHON) layout/extblock.py $(BUILD)/gds/core_magic.gds $@
+
+# Schematic of the drawn cell: the leaves under spice/core.spice, flat
+core-netlist: $(BUILD)/core/core.spice
+
+$(BUILD)/core/core.spice: spice/core.spice $(NETLISTS) layout/flatten.py
+	$(PYTHON) layout/flatten.py core spice/core.spice $(NETLISTS) -o $@
+
+layout-png: doc/core_layout.png
+
+doc/core_layout.png: $(BUILD)/gds/core.gds layout/render.py
+	$(KLAYOUT) -zz -r layout/render.py -rd gds=$< -rd png=$@ -rd lyp=$(LAYER_PROPERTIES)
+
+# Tie reach and wide-line spaces of the drawn core
+margins: $(BUILD)/gds/core.gds
+	$(PYTHON) layout/margins.py $<
 
 include rtl/rtl.mk
 

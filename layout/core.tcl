@@ -1,7 +1,4 @@
 # Comparator core layout
-#
-# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
-# The GDS goes to $env(CORE_GDS) (default build/gds/core_magic.gds).
 
 # Snap to the 5 nm grid
 proc g {value} {
@@ -112,6 +109,8 @@ load core
 set unit 7.65
 set pitch_x 9.4
 set pitch_y 12.6
+set array_left 0.0
+set array_bottom 45.0
 set array_x0 [expr {$array_left + 7.0}]
 set array_y0 [expr {$array_bottom + 7.0}]
 set pattern {D D D D D D D D D D  D A B B A A B B A D  D D D D D D D D D D}
@@ -300,7 +299,7 @@ tap_strip n [expr {$strip_left - 0.6}] [expr {$strip_right + 0.6}] $strip_ntap
 tap_strip p [expr {$strip_left - 0.6}] [expr {$strip_right + 0.6}] $strip_ptap
 rect nwell [expr {$strip_left - 0.9}] [expr {$yPb - 0.31}] [expr {$strip_right + 0.9}] [expr {$strip_ntap + 0.42}]
 
-# Draw the tracks of the strip
+# Tracks, drawn once every via is known
 proc draw_tracks {table} {
     global span ${table}_track
     foreach key [array names span $table,*] {
@@ -660,3 +659,17 @@ foreach phase $phases {
 pin VDDA metal4 $x_vdda [expr {$y0 - 3.0}]
 pin VDDD metal1 [expr {$drivers_left + 1.0}] $vddd_rail
 pin VSS metal4 $x_vss [expr {$y0 - 3.0}]
+
+# ---------------------------------------------------------------------------
+# Draw the tracks and write the GDS
+foreach table {gap top bottom c1 c2 c3} {
+    draw_tracks $table
+}
+select top cell
+puts "core: [box values] um"
+drc catchup
+puts "core: [drc list count total] errors in Magic's own rule check"
+if {[info exists env(CORE_GDS)]} {set gds $env(CORE_GDS)} else {set gds build/gds/core_magic.gds}
+gds write $gds
+puts "core: wrote $gds"
+quit -noprompt
