@@ -108,7 +108,7 @@ load core
 # ring of shorted dummies on the kit's 9.4 um by 12.6 um pitch
 set unit 7.65
 set pitch_x 9.4
-set pitch_y 12.6
+set pitch_y 13.6
 set array_left 0.0
 set array_bottom 45.0
 set array_x0 [expr {$array_left + 7.0}]
@@ -133,12 +133,15 @@ for {set row 0} {$row < 3} {incr row} {
 }
 
 set x_mid [expr {([unit_x 4] + [unit_x 5]) / 2.0}]
-set y_upper [expr {[unit_y 1] + $pitch_y / 2.0}]
-set y_lower [expr {[unit_y 1] - $pitch_y / 2.0}]
+
+# Buses sit nearer the dummies than the active row, which keeps GP off CN's
+# top plates and GN off CP's
+set y_upper [expr {[unit_y 2] - 3.625 - 2.65}]
+set y_lower [expr {[unit_y 0] + 3.625 + 2.65}]
 
 # Top plates (TopMetal1) on buses in the channels: CP (A) up to GP, CN (B) down to GN
-hwire metal6 $y_upper [expr {[unit_x 1] - 1.0}] [expr {[unit_x 8] + 1.0}] 1.8
-hwire metal6 $y_lower [expr {[unit_x 2] - 1.0}] [expr {[unit_x 7] + 1.0}] 1.8
+hwire metal6 $y_upper [expr {[unit_x 1] - 1.0}] [expr {[unit_x 8] + 1.0}] 1.64
+hwire metal6 $y_lower [expr {[unit_x 2] - 1.0}] [expr {[unit_x 7] + 1.0}] 1.64
 hwire metal5 $y_upper [expr {[unit_x 1] - 0.5}] [expr {[unit_x 8] + 0.5}] 1.0
 hwire metal5 $y_lower [expr {[unit_x 2] - 0.5}] [expr {[unit_x 7] + 0.5}] 1.0
 for {set column 1} {$column < 9} {incr column} {
@@ -204,7 +207,7 @@ vwire metal4 $x_bn $y_lower $y_exit
 # ---------------------------------------------------------------------------
 # Switch strip below the array: transmission-gate columns, PMOS row on top
 # (gate pads up), NMOS row below (gate pads down); each column's two strips
-# run straight through the gap on Metal2 and meet their nets on Metal3 tracks
+# run straight through the gap on Metal1 and meet their nets on Metal3 tracks
 set strip_pitch 1.6
 set y0 [expr {$array_bottom - 17.3}]
 set yPb [expr {$y0 + 3.4}]
@@ -255,22 +258,22 @@ set index 0
 foreach column $columns {
     lassign $column pname pwidth pgate nname nwidth ngate left right
     set x [expr {$strip_left + $index * $strip_pitch}]
-    mos $pname sg13_lv_pmos $x [expr {$yPb + $pwidth / 2.0}] w $pwidth l 0.13 nf 1 guard 0 topc 1 botc 0
+    mos $pname sg13_lv_pmos $x [expr {$yPb + $pwidth / 2.0}] w $pwidth l 0.13 nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0
     # The kit's generator puts the gate via too close to the strips' vias on
     # a 0.5 um device, so that gate gets a Metal1 tail and its own via below
     if {$nwidth < 1} {set gatevia 0} else {set gatevia 100}
-    mos $nname sg13_lv_nmos $x [expr {$y0 - $nwidth / 2.0}] w $nwidth l 0.13 nf 1 guard 0 topc 0 botc 1 viagate $gatevia
+    mos $nname sg13_lv_nmos $x [expr {$y0 - $nwidth / 2.0}] w $nwidth l 0.13 nf 1 guard 0 topc 0 botc 1 viagate $gatevia viasrc 0 viadrn 0
     if {!$gatevia} {
         set at($nname,gate) [list [x_of $nname gate] [expr {$y0 - 1.18}]]
         rect metal1 [expr {$x - 0.1}] [expr {$y0 - 1.18}] [expr {$x + 0.1}] [expr {$y0 - 0.72}]
         via 1 $x [expr {$y0 - 1.18}]
     }
 
-    # Strips through the gap, each to its net's track
+    # Strips through the gap on Metal1, each to its net's track
     foreach side {left right} net [list $left $right] {
         set xs [x_of $pname $side]
-        vwire metal2 $xs [y_of $nname $side] [y_of $pname $side]
-        via 2 $xs $gap_track($net)
+        vwire metal1 $xs [y_of $nname $side] [y_of $pname $side] 0.26
+        stack 1 3 $xs $gap_track($net)
         reach gap $net $xs
     }
 
@@ -441,10 +444,12 @@ foreach net {FB FBB FIX FIXB AZA AZAB CMP CMPB RST RSTB} {
 # Preamp rows below the strip, both with gate pads up and strips down:
 # the input pair row (ABBAABBA with dummies, clamps and the replica device)
 # and the mirror row of 2/1 um units
+# Strips stay on Metal1 down to their tracks: Metal2 over them would double
+# the coupling between drain and source
 proc hang {name gencell x ytop width length gate left right gates strips} {
     global ${gates}_track ${strips}_track
     if {$width < 1} {set gatevia 0} else {set gatevia 100}
-    mos $name $gencell $x [expr {$ytop - $width / 2.0}] w $width l $length nf 1 guard 0 topc 1 botc 0 viagate $gatevia
+    mos $name $gencell $x [expr {$ytop - $width / 2.0}] w $width l $length nf 1 guard 0 topc 1 botc 0 viagate $gatevia viasrc 0 viadrn 0
     set xg [x_of $name gate]
     set yg [y_of $name gate]
     set yt [set ${gates}_track($gate)]
@@ -454,18 +459,22 @@ proc hang {name gencell x ytop width length gate left right gates strips} {
     foreach side {left right} net [list $left $right] {
         set xs [x_of $name $side]
         set ys [set ${strips}_track($net)]
-        vwire metal2 $xs [y_of $name $side] $ys
-        via 2 $xs $ys
+        vwire metal1 $xs [y_of $name $side] $ys 0.26
+        stack 1 3 $xs $ys
         reach $strips $net $xs
     }
 }
 
 set y_pair [expr {$y0 - 8.9}]
 set y_mirror [expr {$y0 - 22.6}]
-foreach {net k} {GP 0 GN 1 VFIX 2 VSS 3} {
+
+# VSS runs between GP and GN as a shield
+foreach {net k} {GP 0 VSS 1 GN 2 VFIX 3} {
     set c1_track($net) [expr {$y0 - 6.0 - 0.5 * $k}]
 }
-foreach {net k} {ON 0 OP 1 GP 2 GN 3 VFIX 4 TAIL 5 RTAIL 6 VSS 7 VBN 8 IBIAS 9 VDDA 10} {
+
+# TAIL runs between the outputs as a shield
+foreach {net k} {ON 0 TAIL 1 OP 2 VSS 3 VFIX 4 RTAIL 5 VBN 6 IBIAS 7 VDDA 8} {
     set c2_track($net) [expr {$y_pair - 6.5 - 0.5 * $k}]
 }
 foreach {net k} {VSS 0 TAIL 1 RTAIL 2 IBIAS 3 LT 4} {
@@ -475,7 +484,7 @@ foreach {net k} {VSS 0 TAIL 1 RTAIL 2 IBIAS 3 LT 4} {
 # Input pair: A is the GP half (drain ON), B the GN half (drain OP)
 set pair_pitch 1.4
 set pair {
-    {pM14 sg13_lv_nmos 1 0.13 GP  GP  GN}
+    {pM14 clamp        1 0.13 GP  GP  GN}
     {pD1  sg13_lv_nmos 6 0.2  VSS VSS VSS}
     {pM1a sg13_lv_nmos 6 0.2  GP  ON  TAIL}
     {pM2a sg13_lv_nmos 6 0.2  GN  OP  TAIL}
@@ -486,13 +495,33 @@ set pair {
     {pM2d sg13_lv_nmos 6 0.2  GN  OP  TAIL}
     {pM1d sg13_lv_nmos 6 0.2  GP  ON  TAIL}
     {pD2  sg13_lv_nmos 6 0.2  VSS VSS VSS}
-    {pM15 sg13_lv_nmos 1 0.13 GN  GN  GP}
+    {pM15 clamp        1 0.13 GN  GN  GP}
     {pM12 sg13_lv_nmos 6 0.2  VFIX VFIX RTAIL}
 }
+# A clamp's gate pad faces down and is tied to its own drain on Metal1, so
+# both its strips go up to the GP and GN tracks and none comes down to C2
+proc clamp {name x ytop width left right} {
+    global c1_track
+    mos $name sg13_lv_nmos $x [expr {$ytop - $width / 2.0}] w $width l 0.13 nf 1 guard 0 topc 0 botc 1 viagate 0
+    set xl [x_of $name left]
+    rect metal1 [expr {$xl - 0.13}] [expr {[y_of $name gate] - 0.105}] [expr {$xl + 0.13}] [expr {$ytop - $width + 0.1}]
+    foreach side {left right} net [list $left $right] {
+        set xs [x_of $name $side]
+        vwire metal2 $xs [y_of $name $side] $c1_track($net)
+        via 2 $xs $c1_track($net)
+        reach c1 $net $xs
+    }
+}
+
 set index -2
 foreach device $pair {
     lassign $device name gencell width length gate left right
-    hang $name $gencell [expr {$x_mid + ($index - 3.5) * $pair_pitch}] $y_pair $width $length $gate $left $right c1 c2
+    set x [expr {$x_mid + ($index - 3.5) * $pair_pitch}]
+    if {$gencell eq "clamp"} {
+        clamp $name $x $y_pair $width $left $right
+    } else {
+        hang $name $gencell $x $y_pair $width $length $gate $left $right c1 c2
+    }
     incr index
 }
 set pair_left [expr {$x_mid - 5.5 * $pair_pitch - 0.8}]
@@ -523,7 +552,7 @@ foreach device $mirror {
 }
 set mirror_left [expr {$x_mid - 5 * $mirror_pitch - 1.2}]
 set mirror_right [expr {$x_mid + 5 * $mirror_pitch + 1.2}]
-tap_strip p $mirror_left $mirror_right [expr {$y_mirror - 2.6}]
+tap_strip p $mirror_left $mirror_right [expr {$y_mirror + 1.0}]
 
 # Bias decaps beside the mirror: VBN to VSS, VDDA to VSS
 hang bM2 sg13_lv_nmos [expr {$x_mid - 14.4}] $y_mirror 4 4 VBN VSS VSS c2 c3
@@ -548,7 +577,7 @@ proc riser {x net levels} {
 foreach net {GP GN} x [list $x_gp $x_gn] {
     stack 4 7 $x $y_exit
     vwire metal4 $x $y_exit $gap_track($net)
-    riser $x $net {gap c1 c2}
+    riser $x $net {gap c1}
 }
 foreach net {BP BN} x [list $x_bp $x_bn] {
     vwire metal4 $x $y_exit $gap_track($net)
@@ -556,7 +585,7 @@ foreach net {BP BN} x [list $x_bp $x_bn] {
 }
 riser [expr {$x_mid - 2.0}] ON {gap c2}
 riser [expr {$x_mid + 2.0}] OP {gap c2}
-riser [expr {$x_mid + 3.0}] VFIX {gap c1 c2}
+riser [expr {$x_mid + 6.5}] VFIX {gap c1 c2}
 riser [expr {$x_mid - 3.3}] TAIL {c2 c3}
 riser [expr {$x_mid + 8.4}] RTAIL {c2 c3}
 riser [expr {$x_mid - 9.5}] IBIAS {c2 c3}
@@ -567,7 +596,7 @@ set x_vss [expr {$x_mid + 12.0}]
 set x_vdda [expr {$x_mid - 12.0}]
 set vss_top [expr {$ring_bottom + 0.84}]
 stack 4 6 $x_vss $vss_top
-foreach y [list $strip_ptap [expr {$y_pair + 0.9}] [expr {$y_mirror - 2.6}]] {
+foreach y [list $strip_ptap [expr {$y_pair + 0.9}] [expr {$y_mirror + 1.0}]] {
     rect metal1 [expr {$x_mid + 9.0}] [expr {$y - 0.13}] [expr {$x_vss + 0.2}] [expr {$y + 0.13}]
     stack 1 4 $x_vss $y
 }
@@ -584,10 +613,10 @@ riser $x_vdda VDDA {c2}
 vwire metal4 $x_vdda $strip_ntap $c2_track(VDDA)
 
 # ---------------------------------------------------------------------------
-# rppd resistors (bar 0), tops in one row: loads R1 and R2, the replica's
-# 37 kOhm in four segments, the bias filter's 19.7 kOhm in two, dummies at
-# both ends. Segments are shortened for their extra end contacts: the
-# replica's by 0.8% of length (LVS allows 1%), which leaves it 0.4% high.
+# rppd resistors (bar 0), tops in one row: the replica's 37 kOhm in four
+# segments, the bias filter's 19.7 kOhm in two, dummies at both ends.
+# Segments are shortened for their extra end contacts: the replica's by
+# 0.8% of length (LVS allows 1%), which leaves it 0.4% high.
 set res_x0 8.0
 set res_pitch 1.5
 set y_rtop [expr {$y0 - 6.5}]
@@ -599,8 +628,6 @@ set resistors {
     {pR3c 17.8   {}    {}}
     {pR3b 17.8   {}    {}}
     {pR3a 17.8   VDDA  {}}
-    {pR1  20.5   VDDA  ON}
-    {pR2  20.5   VDDA  OP}
     {rD2  20.5   VSS   VSS}
 }
 set index 0
@@ -628,13 +655,11 @@ foreach {first second end} {pR3a pR3b bottom pR3b pR3c top pR3c pR3d bottom bR1a
 # VDDA rail above the heads, clear of the dummy beside the loads
 set y_vdda_rail [expr {$y_rtop + 0.6}]
 hwire metal2 $y_vdda_rail $head(pR3a,x) $x_vdda 0.3
-foreach name {pR3a pR1 pR2} {
-    vwire metal2 $head($name,x) $y_rtop $y_vdda_rail 0.3
-}
+vwire metal2 $head(pR3a,x) $y_rtop $y_vdda_rail 0.3
 stack 2 4 $x_vdda $y_vdda_rail
 
 # Heads to the preamp channel on Metal4
-foreach {name end net} {bR1a top IBIAS bR1b top VBN pR3d top VFIX pR1 bottom ON pR2 bottom OP rD1 top VSS rD2 top VSS} {
+foreach {name end net} {bR1a top IBIAS bR1b top VBN pR3d top VFIX rD1 top VSS rD2 top VSS} {
     set x $head($name,x)
     set y [lindex $head($name,$end) 1]
     stack 2 4 $x $y
@@ -647,6 +672,25 @@ foreach name {rD1 rD2} {
     stack 2 4 $head($name,x) [lindex $head($name,bottom) 1]
     vwire metal4 $x [lindex $head($name,bottom) 1] [lindex $head($name,top) 1]
 }
+
+
+# Loads R1 and R2 right of the rows: bottom heads on the output tracks,
+# top heads up to the strip's ntap line, which carries VDDA
+foreach {name net dx} {pR1 ON 14.0 pR2 OP 15.5} {
+    set x [expr {$x_mid + $dx}]
+    set y $c2_track($net)
+    device $name rppd $x [expr {$y + 0.28 + 10.25}] w 0.5 l 20.5 bar 0 guard 0
+    lassign [where $name R2] xb yb
+    lassign [where $name R1] xt yt
+    foreach yh [list $yb $yt] {
+        rect metal2 [expr {$x - 0.18}] [expr {$yh - 0.23}] [expr {$x + 0.18}] [expr {$yh + 0.23}]
+    }
+    via 2 $x $yb
+    reach c2 $net $x
+    vwire metal2 $x $yt $strip_ntap
+    via 1 $x $strip_ntap
+}
+rect metal1 [expr {$strip_right + 0.5}] [expr {$strip_ntap - 0.13}] [expr {$x_mid + 15.8}] [expr {$strip_ntap + 0.13}]
 
 # ---------------------------------------------------------------------------
 # Ports, each labelled on a shape of this cell
