@@ -10,7 +10,7 @@ import klayout.db as db
 
 LAYER_FILE = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
-# LU.b: farthest reach from N+ to a substrate tie
+# LU.b: farthest reach from N+ to a substrate tie, um
 TIE_REACH_UM = 20.0
 
 # Space beside a wide line: (rule, width above, run above, space), all in um
@@ -26,8 +26,8 @@ WIDE_LINE_RULES = {
 # A neighbour farther than this many times the rule is not reported
 SEARCH_FACTOR = 10
 
-# Points on the circle used to grow the ties, drawn inside the true circle so
-# that the distance found is never below the real one (at most 0.01% above).
+# Points on the circle that grows the ties; drawn inside the true circle,
+# so the distance found is never below the real one (at most 0.01% above)
 CIRCLE_POINTS = 256
 
 GDS_HEADER = b"\x00\x06\x00\x02"
@@ -81,12 +81,12 @@ def read_layout(path, top_name=None):
     except RuntimeError as error:
         raise MarginError(f"{path}: unreadable GDS: {error}")
 
-    tops = [cell for cell in layout.top_cells()]
     if top_name:
         cell = layout.cell(top_name)
         if cell is None:
             raise MarginError(f"{path}: no cell named {top_name}")
         return layout, cell
+    tops = list(layout.top_cells())
     if not tops:
         raise MarginError(f"{path}: no top cell")
     if len(tops) > 1:
@@ -135,7 +135,7 @@ def latchup_margin(layout, cell, layers):
     cont = flat_region(layout, cell, drawing(layers, "Cont"))
     metal1 = flat_region(layout, cell, drawing(layers, "Metal1"))
 
-    # Split active into N+ and p+ taps outside the wells
+    # Split active outside the wells into N+ and contacted p+ ties
     nplus = (activ - psd) - nwell
     ties = ((activ & psd) - nwell).interacting(cont & metal1)
     note(f"LU.b: {nplus.count()} N+ areas, {ties.count()} substrate ties")
@@ -145,8 +145,7 @@ def latchup_margin(layout, cell, layers):
     if ties.is_empty():
         raise MarginError("N+ areas but no substrate tie (p+ active outside NWell under Cont and Metal1)")
 
-    dbu = layout.dbu
-    distance = farthest_from(nplus, ties, 1) * dbu
+    distance = farthest_from(nplus, ties, 1) * layout.dbu
     return [("lu_b_distance_um", distance), ("lu_b_margin_um", TIE_REACH_UM - distance)]
 
 
@@ -159,14 +158,21 @@ def wide_line_margin(layout, cell, layers, name):
 
     worst = None
     for rule, width, run, space in WIDE_LINE_RULES[name]:
+        # Parts of the metal wider than the rule's width
         half = round(width / 2 / dbu)
         wide = metal.sized(-half).sized(half) & metal
         if wide.is_empty():
             continue
+        wide_edges = wide.edges()
+        run_dbu = round(run / dbu)
+
+        # Facing edges over more than the run, one of them along a wide part
         reach = round(SEARCH_FACTOR * space / dbu)
-        pairs = metal.separation_check(wide, reach, False, db.Metrics.Euclidian, None,
-                                       round(run / dbu) + 1, None)
+        pairs = metal.space_check(reach, False, db.Metrics.Euclidian, None, run_dbu + 1, None)
         for pair in pairs.each():
+            along = [(db.Edges([edge]) & wide_edges).length() for edge in (pair.first, pair.second)]
+            if max(along) <= run_dbu:
+                continue
             found = pair.distance() * dbu
             margin = found - space
             if worst is None or margin < worst[0] - 1e-9:
@@ -186,15 +192,20 @@ def measure(path, top_name=None, pdk_root=None):
     layout, cell = read_layout(path, top_name)
     note(f"{path}: top cell {cell.name}, {layout.dbu * 1000:g} nm grid")
     figures = latchup_margin(layout, cell, layers)
+    wide = []
     for name in WIDE_LINE_RULES:
-        figures += wide_line_margin(layout, cell, layers, name)
+        found = wide_line_margin(layout, cell, layers, name)
+        figures += found
+        wide += [value for key, value in found if key.endswith("_margin_um")]
+    if wide:
+        figures.append(("wide_line_margin_um", min(wide)))
     return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Measure the LU.b tie reach and the wide-line spaces of a GDS cell "
-                    "as margins for the datasheet. Signoff's DRC judges the rules.")
+        description="Measure the LU.b tie reach and the spaces beside wide lines of a GDS cell "
+                    "as margins. The kit's DRC deck judges the rules themselves.")
     parser.add_argument("gds", help="GDS file")
     parser.add_argument("--top", help="top cell, if the file holds more than one")
     args = parser.parse_args(argv)
