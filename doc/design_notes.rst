@@ -137,3 +137,54 @@ At slow and at fast with code 0, the flag bench stopped with "time reversal in I
 VPI", which voids the run. CODE and TEST changed on a CLK edge, at the same instant as the
 pad's 0.1 ns step, and the solver took back a step across the co-simulator's event. The pins
 now change between CLK edges and the pad steps 5 ns earlier, before it is selected.
+
+Layout
+------
+The core is drawn by ``layout/core.tcl`` from the kit's Magic generators. The entries below
+name the run that gave each figure.
+
+rppd without EXTBlock
+~~~~~~~~~~~~~~~~~~~~~
+Magic writes its rppd without the EXTBlock layer (111/0), so the resistor read back from the
+GDS is no device and LVS fails. ``layout/extblock.py`` copies each resistor's SalBlock to
+EXTBlock after Magic has written the GDS, and ``make layout`` runs it.
+
+Gate via of a 0.5 um transistor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+On a 0.5 um wide device the generator places the gate's Via1 0.12 um from the strips' Via1
+(Metal2 spacing 0.21 um, Magic's rule check). Those devices get no gate via; a Metal1 tail
+takes the gate pad to a via of its own, 0.46 um further out.
+
+Replica resistor in segments
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The replica's 71.75 um rppd is drawn as four straight segments. Segments of 17.735 um keep
+its resistance with the three extra contact pairs, but LVS adds series lengths and found
+70.96 um against 71.75 um, more than the 1% it allows. The segments are 17.8 um (71.2 um,
+0.8% short), which leaves the resistance 0.4% high.
+
+VDDA rail across a dummy's head
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first VDDA rail of the resistor block ran on Metal2 at the height of the resistor heads
+and crossed the head of a dummy tied to VSS; LVS reported VDDA and VSS shorted. The rail now
+runs 0.6 um above the heads.
+
+Wiring on the gates and the preamp outputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first complete drawing without the latch gave 50 fF of wiring on GP, 45 fF on GN (13 fF
+of it between them), and 25 and 22 fF on OP and ON, against the schematic's estimates of 2
+and 3 fF (``signoff extract`` on a scratch configuration of the core without the latch).
+Three causes were found, each by extracting the layout without one part:
+
+- The clamps' strips came down to GP and GN tracks below the pair, which then ran side by
+  side across the row (5 fF between GP and GN). Each clamp now has its gate pad down, tied
+  to its drain on Metal1, and both strips go up to the pair's gate tracks, where a VSS track
+  runs between GP and GN.
+- Metal2 over every source and drain strip doubled the coupling between them. The preamp
+  rows and the switch strip now keep the strips on Metal1 and change layer only at the
+  tracks.
+- The loads sat 30 um away, with ON and OP side by side all the way. They are now beside
+  the rows, and TAIL runs between the two output tracks.
+
+The same extraction now gives GP 40 fF (VSS 18, BP 8, GN 7), GN 34 fF, OP 14.5 fF and ON
+12 fF (6 fF of each to TAIL). About 25 fF of GP's and 20 fF of GN's come from the capacitor
+array, most of it between the plates and their buses and the dummy ring.
