@@ -452,6 +452,12 @@ proc hang {name gencell x ytop width length gate left right gates strips} {
     mos $name $gencell $x [expr {$ytop - $width / 2.0}] w $width l $length nf 1 guard 0 topc 1 botc 0 viagate $gatevia viasrc 0 viadrn 0
     set xg [x_of $name gate]
     set yg [y_of $name gate]
+    if {!$gatevia} {
+        # Gate via of its own above the pad, as in the drivers
+        rect metal1 [expr {$xg - 0.1}] $yg [expr {$xg + 0.1}] [expr {$yg + 0.46}]
+        set yg [expr {$yg + 0.46}]
+        via 1 $xg $yg
+    }
     set yt [set ${gates}_track($gate)]
     vwire metal2 $xg $yg $yt
     via 2 $xg $yt

@@ -70,6 +70,19 @@ in the last run):
 
 `make plots` redraws the datasheet's plots from the last sign-off run.
 
+The comparator core is drawn by `layout/core.tcl` in Magic, with the kit's device generators.
+You also need Magic and KLayout (with its Python module) for these targets:
+
+| Target | Output |
+|---|---|
+| `make layout` | `build/gds/core.gds`, with the EXTBlock layer that Magic leaves out of rppd |
+| `make core-netlist` | `build/core/core.spice`, the core's leaves flattened as the schematic for LVS |
+| `make layout-png` | `doc/core_layout.png` |
+| `make margins` | the LU.b tie reach and the spaces beside wide lines, as margins |
+
+`signoff extract signoff/core.toml core` runs LVS and writes the extracted netlist to
+`build/extracted/core.spice` in seconds.
+
 ## Contents
 
 | Folder | Contents |
@@ -79,6 +92,7 @@ in the last run):
 | `rtl/`, `tb/` | the sequencer in SystemVerilog, its synthesis and its testbench |
 | `benches/` | ngspice decks and the Python command benches |
 | `prodaz/` | trip search, record reading, channel and trip reports, plots |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the core's Magic script, its EXTBlock step, flat schematic, picture and margins |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes |
 | `tests/` | pytest suite and its cases |
