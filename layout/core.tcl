@@ -1,0 +1,725 @@
+# Comparator core layout
+
+# Snap to the 5 nm grid
+proc g {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+
+# Horizontal and vertical wires, centred on the given line
+proc hwire {layer y x1 x2 {width 0.2}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.2}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# One via between metal n and n+1, with end caps on both metals
+proc via {n x y} {
+    set lower metal$n
+    set upper metal[expr {$n + 1}]
+    if {$n == 5} {
+        rect metal6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+        rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+        return
+    }
+    if {$n == 6} {
+        rect via6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+        return
+    }
+    foreach layer [list $lower $upper] {
+        rect $layer [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
+    }
+    rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Vias from metal lo up to metal hi at one point
+proc stack {lo hi x y} {
+    for {set n $lo} {$n < $hi} {incr n} {
+        via $n $x $y
+        if {$n > $lo && $n < 5} {
+            # A landing pad alone would be under the minimum area
+            rect metal$n [expr {$x - 0.145}] [expr {$y - 0.26}] [expr {$x + 0.145}] [expr {$y + 0.26}]
+        }
+    }
+}
+
+# Port label on a shape of the top cell
+proc pin {name layer x y {half 0.1}} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    box [g $x]um [g $y]um [g $x]um [g $y]um
+    label $name FreeSans 0.2 0 0 0 c $layer
+    port make
+}
+
+# Place a kit device with its origin at x, y
+proc device {name gencell x y args} {
+    set cell [magic::gencell_makecell sg13g2::$gencell {*}$args]
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [g $x]um [g $y]um
+    identify $name
+    return $cell
+}
+
+# Label position of a placed instance's terminal, as {x y}
+proc where {instance label} {
+    findlabel $instance/$label
+    set corners [box values]
+    return [list [lindex $corners 0] [lindex $corners 1]]
+}
+
+# MOS device (one finger) with its diffusion centred on x, yc; records the
+# left and right strips and the gate pad in the array "at"
+proc mos {name gencell x yc args} {
+    global at
+    device $name $gencell $x $yc {*}$args
+    set shift [expr {$yc - [lindex [where $name D] 1]}]
+    if {abs($shift) > 0.001} {
+        select cell $name
+        if {$shift > 0} {move n [g $shift]um} else {move s [g [expr {-$shift}]]um}
+    }
+    set at($name,left) [where $name D]
+    set at($name,right) [where $name S]
+    set at($name,gate) [where $name G]
+    select clear
+}
+
+proc x_of {name terminal} {
+    global at
+    return [lindex $at($name,$terminal) 0]
+}
+proc y_of {name terminal} {
+    global at
+    return [lindex $at($name,$terminal) 1]
+}
+
+cellname create core
+load core
+
+# ---------------------------------------------------------------------------
+# Sampling capacitors CP and CN: unit cap_cmim in one row, ABBAABBA, with a
+# ring of shorted dummies on the kit's 9.4 um by 12.6 um pitch
+set unit 7.65
+set pitch_x 9.4
+set pitch_y 13.6
+set array_left 0.0
+set array_bottom 45.0
+set array_x0 [expr {$array_left + 7.0}]
+set array_y0 [expr {$array_bottom + 7.0}]
+set pattern {D D D D D D D D D D  D A B B A A B B A D  D D D D D D D D D D}
+
+proc unit_x {column} {
+    global array_x0 pitch_x
+    return [expr {$array_x0 + $column * $pitch_x}]
+}
+proc unit_y {row} {
+    global array_y0 pitch_y
+    return [expr {$array_y0 + $row * $pitch_y}]
+}
+
+# Place the units
+for {set row 0} {$row < 3} {incr row} {
+    for {set column 0} {$column < 10} {incr column} {
+        set kind [lindex $pattern [expr {$row * 10 + $column}]]
+        device C${kind}_${row}_$column cap_cmim [unit_x $column] [unit_y $row] w $unit l $unit
+    }
+}
+
+set x_mid [expr {([unit_x 4] + [unit_x 5]) / 2.0}]
+
+# Buses sit nearer the dummies than the active row, which keeps GP off CN's
+# top plates and GN off CP's
+set y_upper [expr {[unit_y 2] - 3.625 - 2.65}]
+set y_lower [expr {[unit_y 0] + 3.625 + 2.65}]
+
+# Top plates (TopMetal1) on buses in the channels: CP (A) up to GP, CN (B) down to GN
+hwire metal6 $y_upper [expr {[unit_x 1] - 1.0}] [expr {[unit_x 8] + 1.0}] 1.64
+hwire metal6 $y_lower [expr {[unit_x 2] - 1.0}] [expr {[unit_x 7] + 1.0}] 1.64
+hwire metal5 $y_upper [expr {[unit_x 1] - 0.5}] [expr {[unit_x 8] + 0.5}] 1.0
+hwire metal5 $y_lower [expr {[unit_x 2] - 0.5}] [expr {[unit_x 7] + 0.5}] 1.0
+for {set column 1} {$column < 9} {incr column} {
+    set x [unit_x $column]
+    set y [unit_y 1]
+    if {[lindex $pattern [expr {10 + $column}]] eq "A"} {
+        rect metal6 [expr {$x - 1.0}] [expr {$y + 3.5}] [expr {$x + 1.0}] $y_upper
+        rect metal5 [expr {$x - 0.5}] [expr {$y + 4.3}] [expr {$x + 0.5}] $y_upper
+    } else {
+        rect metal6 [expr {$x - 1.0}] $y_lower [expr {$x + 1.0}] [expr {$y - 3.5}]
+        rect metal5 [expr {$x - 0.5}] $y_lower [expr {$x + 0.5}] [expr {$y - 4.3}]
+    }
+}
+
+# Dummies: each top plate tied to its own bottom plate through a TopVia1
+# beside the cap, all top plates on a TopMetal1 ring that goes to VSS
+proc dummy_tie {x y dx dy} {
+    # dx, dy: unit vector pointing away from the array
+    set reach [expr {3.625 + 1.17 + 0.31}]
+    set vx [expr {$x + $dx * $reach}]
+    set vy [expr {$y + $dy * $reach}]
+    if {$dx == 0} {
+        rect metal5 [expr {$x - 0.6}] [expr {$y + $dy * 4.3}] [expr {$x + 0.6}] [expr {$vy + $dy * 0.5}]
+        rect metal6 [expr {$x - 1.0}] [expr {$y + $dy * 3.5}] [expr {$x + 1.0}] [expr {$y + $dy * 7.0}]
+    } else {
+        rect metal5 [expr {$x + $dx * 4.3}] [expr {$y - 0.6}] [expr {$vx + $dx * 0.5}] [expr {$y + 0.6}]
+        rect metal6 [expr {$x + $dx * 3.5}] [expr {$y - 1.0}] [expr {$x + $dx * 7.0}] [expr {$y + 1.0}]
+    }
+    via 5 $vx $vy
+}
+for {set column 0} {$column < 10} {incr column} {
+    dummy_tie [unit_x $column] [unit_y 0] 0 -1
+    dummy_tie [unit_x $column] [unit_y 2] 0 1
+}
+dummy_tie [unit_x 0] [unit_y 1] -1 0
+dummy_tie [unit_x 9] [unit_y 1] 1 0
+
+set ring_left [expr {[unit_x 0] - 7.0}]
+set ring_right [expr {[unit_x 9] + 7.0}]
+set ring_bottom [expr {[unit_y 0] - 7.0}]
+set ring_top [expr {[unit_y 2] + 7.0}]
+set ring_width 1.675
+rect metal6 $ring_left $ring_bottom $ring_right [expr {$ring_bottom + $ring_width}]
+rect metal6 $ring_left [expr {$ring_top - $ring_width}] $ring_right $ring_top
+rect metal6 $ring_left $ring_bottom [expr {$ring_left + $ring_width}] $ring_top
+rect metal6 [expr {$ring_right - $ring_width}] $ring_bottom $ring_right $ring_top
+
+# Bring GP and GN out on TopMetal2 and BP and BN on Metal4, below the array
+set x_gp [unit_x 4]
+set x_gn [unit_x 5]
+set x_bp [expr {$x_mid - 0.5}]
+set x_bn [expr {$x_mid + 0.5}]
+via 6 $x_gp $y_upper
+via 6 $x_gn $y_lower
+via 4 $x_bp $y_upper
+via 4 $x_bn $y_lower
+set y_exit [expr {$ring_bottom - 3.0}]
+vwire metal7 $x_gp $y_upper $y_exit 2.0
+vwire metal7 $x_gn $y_lower $y_exit 2.0
+vwire metal4 $x_bp $y_upper $y_exit
+vwire metal4 $x_bn $y_lower $y_exit
+
+# ---------------------------------------------------------------------------
+# Switch strip below the array: transmission-gate columns, PMOS row on top
+# (gate pads up), NMOS row below (gate pads down); each column's two strips
+# run straight through the gap on Metal1 and meet their nets on Metal3 tracks
+set strip_pitch 1.6
+set y0 [expr {$array_bottom - 17.3}]
+set yPb [expr {$y0 + 3.4}]
+
+# Columns: PMOS name width gate, NMOS name width gate, left net, right net
+set columns {
+    {sM1  4 AZAB sM2  1   AZA  VTH  BP}
+    {sM9  2 AZA  sM10 0.5 AZAB BP   BP}
+    {sM3  4 CMPB sM4  1   CMP  VSIG BP}
+    {sM11 2 CMP  sM12 0.5 CMPB BP   BP}
+    {pM8  4 FIXB pM9  1   FIX  VFIX GP}
+    {fM16 2 FB   fM17 0.5 FBB  GP   GP}
+    {fM4  4 FBB  fM5  1   FB   ON   GP}
+    {fM6  4 FBB  fM7  1   FB   GN   OP}
+    {fM18 2 FB   fM19 0.5 FBB  GN   GN}
+    {pM10 4 FIXB pM11 1   FIX  GN   VFIX}
+    {sM13 2 AZA  sM14 0.5 AZAB BN   BN}
+    {sM5  4 AZAB sM6  1   AZA  BN   VSIG}
+    {sM15 2 CMP  sM16 0.5 CMPB BN   BN}
+    {sM7  4 CMPB sM8  1   CMP  BN   VTH}
+}
+
+# Metal3 tracks: gap between the rows, above the PMOS row, below the NMOS row
+foreach {net k} {VTH 0 VSIG 1 BP 2 BN 2 GP 3 GN 3 ON 4 OP 4 VFIX 5} {
+    set gap_track($net) [expr {$y0 + 0.45 + 0.5 * $k}]
+}
+foreach {net k} {RST 0 RSTB 1 AZA 2 AZAB 3 CMP 4 CMPB 5 FB 6 FBB 7 FIXB 8} {
+    set top_track($net) [expr {$yPb + 9.8 - 0.5 * $k}]
+}
+foreach {net k} {AZA 0 AZAB 1 CMP 2 CMPB 3 FB 4 FBB 5 FIX 6} {
+    set bottom_track($net) [expr {$y0 - 2.2 - 0.5 * $k}]
+}
+
+# Extent of every track, widened as vias land on it
+proc reach {table net x} {
+    global span
+    set key $table,$net
+    if {![info exists span($key)]} {
+        set span($key) [list $x $x]
+    } else {
+        lassign $span($key) low high
+        set span($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    }
+}
+
+set strip_left [expr {$x_mid - 6.5 * $strip_pitch}]
+set index 0
+foreach column $columns {
+    lassign $column pname pwidth pgate nname nwidth ngate left right
+    set x [expr {$strip_left + $index * $strip_pitch}]
+    mos $pname sg13_lv_pmos $x [expr {$yPb + $pwidth / 2.0}] w $pwidth l 0.13 nf 1 guard 0 topc 1 botc 0 viasrc 0 viadrn 0
+    # The kit's generator puts the gate via too close to the strips' vias on
+    # a 0.5 um device, so that gate gets a Metal1 tail and its own via below
+    if {$nwidth < 1} {set gatevia 0} else {set gatevia 100}
+    mos $nname sg13_lv_nmos $x [expr {$y0 - $nwidth / 2.0}] w $nwidth l 0.13 nf 1 guard 0 topc 0 botc 1 viagate $gatevia viasrc 0 viadrn 0
+    if {!$gatevia} {
+        set at($nname,gate) [list [x_of $nname gate] [expr {$y0 - 1.18}]]
+        rect metal1 [expr {$x - 0.1}] [expr {$y0 - 1.18}] [expr {$x + 0.1}] [expr {$y0 - 0.72}]
+        via 1 $x [expr {$y0 - 1.18}]
+    }
+
+    # Strips through the gap on Metal1, each to its net's track
+    foreach side {left right} net [list $left $right] {
+        set xs [x_of $pname $side]
+        vwire metal1 $xs [y_of $nname $side] [y_of $pname $side] 0.26
+        stack 1 3 $xs $gap_track($net)
+        reach gap $net $xs
+    }
+
+    # Gate pads out to the phase tracks
+    vwire metal2 [x_of $pname gate] [y_of $pname gate] $top_track($pgate)
+    via 2 [x_of $pname gate] $top_track($pgate)
+    reach top $pgate [x_of $pname gate]
+    vwire metal2 [x_of $nname gate] [y_of $nname gate] $bottom_track($ngate)
+    via 2 [x_of $nname gate] $bottom_track($ngate)
+    reach bottom $ngate [x_of $nname gate]
+    incr index
+}
+set strip_right [expr {$strip_left + 13 * $strip_pitch}]
+
+# Well and body ties of the strip: ntap (VDDA) above the PMOS row, ptap (VSS) below the NMOS row
+proc tap_strip {kind x1 x2 y} {
+    # Diffusion 0.36 um tall centred on y, contacts and Metal1 along it
+    if {$kind eq "n"} {set diffusion nsd; set contact nsc} else {set diffusion psd; set contact psc}
+    rect $diffusion $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
+    rect metal1 [expr {$x1 + 0.02}] [expr {$y - 0.13}] [expr {$x2 - 0.02}] [expr {$y + 0.13}]
+    rect $contact [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
+}
+set strip_ntap [expr {$yPb + 4.98}]
+set strip_ptap [expr {$y0 - 1.67}]
+tap_strip n [expr {$strip_left - 0.6}] [expr {$strip_right + 0.6}] $strip_ntap
+tap_strip p [expr {$strip_left - 0.6}] [expr {$strip_right + 0.6}] $strip_ptap
+rect nwell [expr {$strip_left - 0.9}] [expr {$yPb - 0.31}] [expr {$strip_right + 0.9}] [expr {$strip_ntap + 0.42}]
+
+# Tracks, drawn once every via is known
+proc draw_tracks {table} {
+    global span ${table}_track
+    foreach key [array names span $table,*] {
+        set net [lindex [split $key ,] 1]
+        lassign $span($key) low high
+        hwire metal3 [set ${table}_track($net)] $low $high
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Phase drivers, left of the strip on VDDD: per phase two inverters to X,
+# an always-on transmission gate and an inverter to XB; PMOS gate pads face
+# the NMOS ones, and each inverter's gates share one Metal2 line
+set yNd [expr {$y0 + 0.3}]
+set yPd [expr {$yNd + 2.4}]
+set drivers_left 2.0
+set driver_pitch 6.9
+set vss_rail_drivers [expr {$yNd - 1.6}]
+set vddd_rail [expr {$yPd + 2.6}]
+
+proc inverter {name x pwidth nwidth} {
+    global yNd yPd vss_rail_drivers vddd_rail
+    mos ${name}p sg13_lv_pmos $x [expr {$yPd + $pwidth / 2.0}] w $pwidth l 0.13 nf 1 guard 0 topc 0 botc 1
+    gate_down_nmos ${name}n $x $nwidth
+
+    # Gates, output, sources to the rails
+    vwire metal2 $x [y_of ${name}p gate] [y_of ${name}n gate]
+
+    # Output on Metal3, held 0.75 um right of the gate line so that a via
+    # can land on that line
+    set xr [x_of ${name}p right]
+    set xo [expr {$x + 0.75}]
+    foreach device [list ${name}p ${name}n] {
+        via 2 $xr [y_of $device right]
+        hwire metal3 [y_of $device right] $xr $xo
+    }
+    vwire metal3 $xo [y_of ${name}n right] [y_of ${name}p right]
+    set xs [x_of ${name}p left]
+    rect metal1 [expr {$xs - 0.13}] [y_of ${name}p left] [expr {$xs + 0.13}] $vddd_rail
+    rect metal1 [expr {$xs - 0.13}] $vss_rail_drivers [expr {$xs + 0.13}] [y_of ${name}n left]
+}
+
+# NMOS of the drivers, gate pad up; a 0.5 um device gets its gate via above the pad
+proc gate_down_nmos {name x width} {
+    global at yNd
+    if {$width < 1} {set gatevia 0} else {set gatevia 100}
+    mos $name sg13_lv_nmos $x [expr {$yNd - $width / 2.0}] w $width l 0.13 nf 1 guard 0 topc 1 botc 0 viagate $gatevia
+    if {!$gatevia} {
+        rect metal1 [expr {$x - 0.1}] [expr {$yNd + 0.22}] [expr {$x + 0.1}] [expr {$yNd + 0.68}]
+        via 1 $x [expr {$yNd + 0.68}]
+        set at($name,gate) [list $x [expr {$yNd + 0.68}]]
+
+        # Lengthen the short strips to the minimum Metal2 area
+        foreach side {left right} {
+            vwire metal2 [x_of $name $side] [expr {$yNd - 0.7}] [expr {$yNd - 0.13}]
+        }
+    }
+}
+
+set phases {FB FIX AZA CMP RST}
+set index 0
+foreach phase $phases {
+    set x1 [expr {$drivers_left + $index * $driver_pitch}]
+    set x2 [expr {$x1 + 1.4}]
+    set x3 [expr {$x1 + 3.3}]
+    set x4 [expr {$x1 + 5.3}]
+    inverter d${phase}1 $x1 1 0.5
+    inverter d${phase}2 $x2 2 1
+    inverter d${phase}4 $x4 2 1
+
+    # First inverter into the second
+    set y [expr {$yNd + 1.2}]
+    hwire metal3 $y [expr {$x1 + 0.75}] $x2
+    via 2 $x2 $y
+
+    # Always-on transmission gate, its NMOS set 0.8 um right of its PMOS so
+    # that each gate line passes beside the other device
+    set xn [expr {$x3 + 0.8}]
+    mos d${phase}3p sg13_lv_pmos $x3 [expr {$yPd + 0.5}] w 1 l 0.13 nf 1 guard 0 topc 0 botc 1
+    gate_down_nmos d${phase}3n $xn 0.5
+    vwire metal2 $x3 [y_of d${phase}3p gate] $vss_rail_drivers
+    via 1 $x3 $vss_rail_drivers
+    vwire metal2 $xn [y_of d${phase}3n gate] $vddd_rail
+    via 1 $xn $vddd_rail
+    set ya [expr {$yNd + 0.7}]
+    set yb [expr {$yNd + 1.95}]
+    foreach side {left right} yjog [list $ya $yb] {
+        set xp [x_of d${phase}3p $side]
+        set xq [x_of d${phase}3n $side]
+        via 2 $xp [y_of d${phase}3p $side]
+        via 2 $xq [y_of d${phase}3n $side]
+        vwire metal3 $xp [y_of d${phase}3p $side] $yjog
+        hwire metal3 $yjog $xp $xq
+        vwire metal3 $xq $yjog [y_of d${phase}3n $side]
+    }
+
+    # Gate's output into the last inverter
+    hwire metal3 $ya [x_of d${phase}3n right] $x4
+    via 2 $x4 $ya
+
+    # Input on Metal1 from the first inverter's gate line to the gate's left side
+    set ym [expr {$yNd + 1.45}]
+    set xin [expr {$x3 - 0.55}]
+    hwire metal1 $ym $x1 $xin
+    via 1 $x1 $ym
+    stack 1 3 $xin $ym
+    hwire metal3 $ym $xin [x_of d${phase}3p left] 0.29
+    set input($phase) [list [expr {($x1 + $xin) / 2.0}] $ym]
+    set output($phase) [expr {$x2 + 0.75}]
+    set output(${phase}B) [expr {$x4 + 0.75}]
+    incr index
+}
+set drivers_right [expr {$drivers_left + 4 * $driver_pitch + 6.0}]
+tap_strip p [expr {$drivers_left - 0.8}] $drivers_right $vss_rail_drivers
+tap_strip n [expr {$drivers_left - 0.8}] $drivers_right $vddd_rail
+rect nwell [expr {$drivers_left - 1.1}] [expr {$yPd - 0.31}] [expr {$drivers_right + 0.3}] [expr {$vddd_rail + 0.42}]
+
+# Risers from the drivers to the strip's phase tracks; RST and RSTB pass
+# over the strip to the latch
+reach top RST [expr {$strip_right + 3.0}]
+reach top RSTB [expr {$strip_right + 3.0}]
+set y_out [expr {$yNd + 1.2}]
+foreach net {FB FBB FIX FIXB AZA AZAB CMP CMPB RST RSTB} {
+    set x $output($net)
+    via 3 $x $y_out
+    set ends [list $y_out]
+    foreach table {top bottom} {
+        if {[info exists ${table}_track($net)] && [info exists span($table,$net)]} {
+            set y [set ${table}_track($net)]
+            via 3 $x $y
+            reach $table $net $x
+            lappend ends $y
+        }
+    }
+    vwire metal4 $x [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
+}
+
+# ---------------------------------------------------------------------------
+# Preamp rows below the strip, both with gate pads up and strips down:
+# the input pair row (ABBAABBA with dummies, clamps and the replica device)
+# and the mirror row of 2/1 um units
+# Strips stay on Metal1 down to their tracks: Metal2 over them would double
+# the coupling between drain and source
+proc hang {name gencell x ytop width length gate left right gates strips} {
+    global ${gates}_track ${strips}_track
+    if {$width < 1} {set gatevia 0} else {set gatevia 100}
+    mos $name $gencell $x [expr {$ytop - $width / 2.0}] w $width l $length nf 1 guard 0 topc 1 botc 0 viagate $gatevia viasrc 0 viadrn 0
+    set xg [x_of $name gate]
+    set yg [y_of $name gate]
+    if {!$gatevia} {
+        # Gate via of its own above the pad, as in the drivers
+        rect metal1 [expr {$xg - 0.1}] $yg [expr {$xg + 0.1}] [expr {$yg + 0.46}]
+        set yg [expr {$yg + 0.46}]
+        via 1 $xg $yg
+    }
+    set yt [set ${gates}_track($gate)]
+    vwire metal2 $xg $yg $yt
+    via 2 $xg $yt
+    reach $gates $gate $xg
+    foreach side {left right} net [list $left $right] {
+        set xs [x_of $name $side]
+        set ys [set ${strips}_track($net)]
+        vwire metal1 $xs [y_of $name $side] $ys 0.26
+        stack 1 3 $xs $ys
+        reach $strips $net $xs
+    }
+}
+
+set y_pair [expr {$y0 - 8.9}]
+set y_mirror [expr {$y0 - 22.6}]
+
+# VSS runs between GP and GN as a shield
+foreach {net k} {GP 0 VSS 1 GN 2 VFIX 3} {
+    set c1_track($net) [expr {$y0 - 6.0 - 0.5 * $k}]
+}
+
+# TAIL runs between the outputs as a shield
+foreach {net k} {ON 0 TAIL 1 OP 2 VSS 3 VFIX 4 RTAIL 5 VBN 6 IBIAS 7 VDDA 8} {
+    set c2_track($net) [expr {$y_pair - 6.5 - 0.5 * $k}]
+}
+foreach {net k} {VSS 0 TAIL 1 RTAIL 2 IBIAS 3 LT 4} {
+    set c3_track($net) [expr {$y_mirror - 3.3 - 0.5 * $k}]
+}
+
+# Input pair: A is the GP half (drain ON), B the GN half (drain OP)
+set pair_pitch 1.4
+set pair {
+    {pM14 clamp        1 0.13 GP  GP  GN}
+    {pD1  sg13_lv_nmos 6 0.2  VSS VSS VSS}
+    {pM1a sg13_lv_nmos 6 0.2  GP  ON  TAIL}
+    {pM2a sg13_lv_nmos 6 0.2  GN  OP  TAIL}
+    {pM2b sg13_lv_nmos 6 0.2  GN  OP  TAIL}
+    {pM1b sg13_lv_nmos 6 0.2  GP  ON  TAIL}
+    {pM1c sg13_lv_nmos 6 0.2  GP  ON  TAIL}
+    {pM2c sg13_lv_nmos 6 0.2  GN  OP  TAIL}
+    {pM2d sg13_lv_nmos 6 0.2  GN  OP  TAIL}
+    {pM1d sg13_lv_nmos 6 0.2  GP  ON  TAIL}
+    {pD2  sg13_lv_nmos 6 0.2  VSS VSS VSS}
+    {pM15 clamp        1 0.13 GN  GN  GP}
+    {pM12 sg13_lv_nmos 6 0.2  VFIX VFIX RTAIL}
+}
+# A clamp's gate pad faces down and is tied to its own drain on Metal1, so
+# both its strips go up to the GP and GN tracks and none comes down to C2
+proc clamp {name x ytop width left right} {
+    global c1_track
+    mos $name sg13_lv_nmos $x [expr {$ytop - $width / 2.0}] w $width l 0.13 nf 1 guard 0 topc 0 botc 1 viagate 0
+    set xl [x_of $name left]
+    rect metal1 [expr {$xl - 0.13}] [expr {[y_of $name gate] - 0.105}] [expr {$xl + 0.13}] [expr {$ytop - $width + 0.1}]
+    foreach side {left right} net [list $left $right] {
+        set xs [x_of $name $side]
+        vwire metal2 $xs [y_of $name $side] $c1_track($net)
+        via 2 $xs $c1_track($net)
+        reach c1 $net $xs
+    }
+}
+
+set index -2
+foreach device $pair {
+    lassign $device name gencell width length gate left right
+    set x [expr {$x_mid + ($index - 3.5) * $pair_pitch}]
+    if {$gencell eq "clamp"} {
+        clamp $name $x $y_pair $width $left $right
+    } else {
+        hang $name $gencell $x $y_pair $width $length $gate $left $right c1 c2
+    }
+    incr index
+}
+set pair_left [expr {$x_mid - 5.5 * $pair_pitch - 0.8}]
+set pair_right [expr {$x_mid + 6.5 * $pair_pitch + 0.8}]
+tap_strip p $pair_left $pair_right [expr {$y_pair + 0.9}]
+
+# Mirror: bias diode, tail units, replica tail and MOS decaps, all 2/1 um
+# units sharing one gate line VBN
+set mirror_pitch 2.0
+set mirror {
+    {mD1  sg13_lv_nmos 2 1 VSS   VSS   VSS}
+    {bM1  sg13_lv_nmos 2 1 IBIAS IBIAS VSS}
+    {pM3a sg13_lv_nmos 2 1 VBN   TAIL  VSS}
+    {pM3b sg13_lv_nmos 2 1 VBN   TAIL  VSS}
+    {pM3c sg13_lv_nmos 2 1 VBN   TAIL  VSS}
+    {pM3d sg13_lv_nmos 2 1 VBN   TAIL  VSS}
+    {pM3e sg13_lv_nmos 2 1 VBN   TAIL  VSS}
+    {pM3f sg13_lv_nmos 2 1 VBN   TAIL  VSS}
+    {pM3g sg13_lv_nmos 2 1 VBN   TAIL  VSS}
+    {pM13 sg13_lv_nmos 2 1 VBN   RTAIL VSS}
+    {mD2  sg13_lv_nmos 2 1 VSS   VSS   VSS}
+}
+set index 0
+foreach device $mirror {
+    lassign $device name gencell width length gate left right
+    hang $name $gencell [expr {$x_mid + ($index - 5) * $mirror_pitch}] $y_mirror $width $length $gate $left $right c2 c3
+    incr index
+}
+set mirror_left [expr {$x_mid - 5 * $mirror_pitch - 1.2}]
+set mirror_right [expr {$x_mid + 5 * $mirror_pitch + 1.2}]
+tap_strip p $mirror_left $mirror_right [expr {$y_mirror + 1.0}]
+
+# Bias decaps beside the mirror: VBN to VSS, VDDA to VSS
+hang bM2 sg13_lv_nmos [expr {$x_mid - 14.4}] $y_mirror 4 4 VBN VSS VSS c2 c3
+hang bM3 sg13_lv_nmos [expr {$x_mid - 20.0}] $y_mirror 4 4 VDDA VSS VSS c2 c3
+
+# ---------------------------------------------------------------------------
+# Metal4 risers between the array, the strip's gap and the preamp channels
+proc riser {x net levels} {
+    # levels: list of table names; gap, c1, c2, c3
+    set ys {}
+    foreach table $levels {
+        global ${table}_track
+        set y [set ${table}_track($net)]
+        via 3 $x $y
+        reach $table $net $x
+        lappend ys $y
+    }
+    vwire metal4 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+}
+
+# GP and GN come down TopMetal2 from the array
+foreach net {GP GN} x [list $x_gp $x_gn] {
+    stack 4 7 $x $y_exit
+    vwire metal4 $x $y_exit $gap_track($net)
+    riser $x $net {gap c1}
+}
+foreach net {BP BN} x [list $x_bp $x_bn] {
+    vwire metal4 $x $y_exit $gap_track($net)
+    riser $x $net {gap}
+}
+riser [expr {$x_mid - 2.0}] ON {gap c2}
+riser [expr {$x_mid + 2.0}] OP {gap c2}
+riser [expr {$x_mid + 6.5}] VFIX {gap c1 c2}
+riser [expr {$x_mid - 3.3}] TAIL {c2 c3}
+riser [expr {$x_mid + 8.4}] RTAIL {c2 c3}
+riser [expr {$x_mid - 9.5}] IBIAS {c2 c3}
+
+# ---------------------------------------------------------------------------
+# Supplies: a VSS spine right of the rows, a VDDA spine left of them
+set x_vss [expr {$x_mid + 12.0}]
+set x_vdda [expr {$x_mid - 12.0}]
+set vss_top [expr {$ring_bottom + 0.84}]
+stack 4 6 $x_vss $vss_top
+foreach y [list $strip_ptap [expr {$y_pair + 0.9}] [expr {$y_mirror + 1.0}]] {
+    rect metal1 [expr {$x_mid + 9.0}] [expr {$y - 0.13}] [expr {$x_vss + 0.2}] [expr {$y + 0.13}]
+    stack 1 4 $x_vss $y
+}
+riser $x_vss VSS {c1 c2 c3}
+vwire metal3 $x_vss [expr {$y_pair + 0.9}] $c1_track(VSS) 0.29
+vwire metal4 $x_vss $vss_top $c3_track(VSS)
+
+# Drivers' VSS rail joins the strip's ptap on Metal1
+rect metal1 [expr {$drivers_right - 0.5}] [expr {$strip_ptap - 0.13}] [expr {$strip_left - 0.5}] [expr {$vss_rail_drivers + 0.13}]
+
+stack 1 4 $x_vdda $strip_ntap
+rect metal1 $x_vdda [expr {$strip_ntap - 0.13}] [expr {$strip_left - 0.3}] [expr {$strip_ntap + 0.13}]
+riser $x_vdda VDDA {c2}
+vwire metal4 $x_vdda $strip_ntap $c2_track(VDDA)
+
+# ---------------------------------------------------------------------------
+# rppd resistors (bar 0), tops in one row: the replica's 37 kOhm in four
+# segments, the bias filter's 19.7 kOhm in two, dummies at both ends.
+# Segments are shortened for their extra end contacts: the replica's by
+# 0.8% of length (LVS allows 1%), which leaves it 0.4% high.
+set res_x0 8.0
+set res_pitch 1.5
+set y_rtop [expr {$y0 - 6.5}]
+set resistors {
+    {rD1  20.5   VSS   VSS}
+    {bR1a 18.865 IBIAS {}}
+    {bR1b 18.865 VBN   {}}
+    {pR3d 17.8   VFIX  {}}
+    {pR3c 17.8   {}    {}}
+    {pR3b 17.8   {}    {}}
+    {pR3a 17.8   VDDA  {}}
+    {rD2  20.5   VSS   VSS}
+}
+set index 0
+foreach resistor $resistors {
+    lassign $resistor name length top bottom
+    set x [expr {$res_x0 + $index * $res_pitch}]
+    device $name rppd $x [expr {$y_rtop - $length / 2.0 - 0.28}] w 0.5 l $length bar 0 guard 0
+    set head($name,top) [where $name R1]
+    set head($name,bottom) [where $name R2]
+    set head($name,x) $x
+
+    # Heads a little longer than the kit's, for the minimum Metal2 area
+    foreach end {top bottom} {
+        set y [lindex $head($name,$end) 1]
+        rect metal2 [expr {$x - 0.18}] [expr {$y - 0.23}] [expr {$x + 0.18}] [expr {$y + 0.23}]
+    }
+    incr index
+}
+
+# Chains on Metal2 between neighbouring heads
+foreach {first second end} {pR3a pR3b bottom pR3b pR3c top pR3c pR3d bottom bR1a bR1b bottom} {
+    hwire metal2 [lindex $head($first,$end) 1] $head($first,x) $head($second,x) 0.3
+}
+
+# VDDA rail above the heads, clear of the dummy beside the loads
+set y_vdda_rail [expr {$y_rtop + 0.6}]
+hwire metal2 $y_vdda_rail $head(pR3a,x) $x_vdda 0.3
+vwire metal2 $head(pR3a,x) $y_rtop $y_vdda_rail 0.3
+stack 2 4 $x_vdda $y_vdda_rail
+
+# Heads to the preamp channel on Metal4
+foreach {name end net} {bR1a top IBIAS bR1b top VBN pR3d top VFIX rD1 top VSS rD2 top VSS} {
+    set x $head($name,x)
+    set y [lindex $head($name,$end) 1]
+    stack 2 4 $x $y
+    via 3 $x $c2_track($net)
+    reach c2 $net $x
+    vwire metal4 $x $y $c2_track($net)
+}
+foreach name {rD1 rD2} {
+    set x $head($name,x)
+    stack 2 4 $head($name,x) [lindex $head($name,bottom) 1]
+    vwire metal4 $x [lindex $head($name,bottom) 1] [lindex $head($name,top) 1]
+}
+
+
+# Loads R1 and R2 right of the rows: bottom heads on the output tracks,
+# top heads up to the strip's ntap line, which carries VDDA
+foreach {name net dx} {pR1 ON 14.0 pR2 OP 15.5} {
+    set x [expr {$x_mid + $dx}]
+    set y $c2_track($net)
+    device $name rppd $x [expr {$y + 0.28 + 10.25}] w 0.5 l 20.5 bar 0 guard 0
+    lassign [where $name R2] xb yb
+    lassign [where $name R1] xt yt
+    foreach yh [list $yb $yt] {
+        rect metal2 [expr {$x - 0.18}] [expr {$yh - 0.23}] [expr {$x + 0.18}] [expr {$yh + 0.23}]
+    }
+    via 2 $x $yb
+    reach c2 $net $x
+    vwire metal2 $x $yt $strip_ntap
+    via 1 $x $strip_ntap
+}
+rect metal1 [expr {$strip_right + 0.5}] [expr {$strip_ntap - 0.13}] [expr {$x_mid + 15.8}] [expr {$strip_ntap + 0.13}]
+
+# ---------------------------------------------------------------------------
+# Ports, each labelled on a shape of this cell
+pin VTH metal3 [lindex $span(gap,VTH) 0] $gap_track(VTH)
+pin VSIG metal3 [lindex $span(gap,VSIG) 0] $gap_track(VSIG)
+pin IBIAS metal4 [expr {$x_mid - 9.5}] [expr {($c2_track(IBIAS) + $c3_track(IBIAS)) / 2.0}]
+foreach phase $phases {
+    pin ${phase}_I metal1 {*}$input($phase)
+}
+pin VDDA metal4 $x_vdda [expr {$y0 - 3.0}]
+pin VDDD metal1 [expr {$drivers_left + 1.0}] $vddd_rail
+pin VSS metal4 $x_vss [expr {$y0 - 3.0}]
+
+# ---------------------------------------------------------------------------
+# Draw the tracks and write the GDS
+foreach table {gap top bottom c1 c2 c3} {
+    draw_tracks $table
+}
+select top cell
+puts "core: [box values] um"
+drc catchup
+puts "core: [drc list count total] errors in Magic's own rule check"
+if {[info exists env(CORE_GDS)]} {set gds $env(CORE_GDS)} else {set gds build/gds/core_magic.gds}
+gds write $gds
+puts "core: wrote $gds"
+quit -noprompt
