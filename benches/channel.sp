@@ -1,5 +1,4 @@
 * PRODAZ whole channel, scripted sequence
-.include $ROOT/spice/core.spice
 .include $ROOT/spice/prodaz.spice
 .include $ROOT/spice/sequencer.spice
 .include $ROOT/benches/harness.spice

@@ -1,5 +1,4 @@
 * PRODAZ droop flag, steps at three phases and a flagged-to-above change
-.include $ROOT/spice/core.spice
 .include $ROOT/spice/prodaz.spice
 .include $ROOT/spice/sequencer.spice
 .include $ROOT/benches/harness.spice

@@ -49,7 +49,6 @@ def main():
     text = [
         "* PRODAZ trip points of all 16 codes in one transient",
         "* Written by benches/gen_trips.py; edit the script, not this deck.",
-        ".include $ROOT/spice/core.spice",
         ".include $ROOT/spice/prodaz.spice",
         ".include $ROOT/spice/sequencer.spice",
         ".include $ROOT/benches/harness.spice",

@@ -1,4 +1,12 @@
 * PRODAZ auto-zero loop stability, broken-loop AC by double injection
+* The loop is broken inside the core, so the core's schematic leaves are placed here one by
+* one and this bench runs on schematics, with their estimated wire loads.
+.include $ROOT/build/xschem/drivers.spice
+.include $ROOT/build/xschem/bias.spice
+.include $ROOT/build/xschem/sampler.spice
+.include $ROOT/build/xschem/preamp.spice
+.include $ROOT/build/xschem/feedback.spice
+.include $ROOT/build/xschem/latch.spice
 
 * Set supplies, bias, and code 7 with the rail at its threshold, through the ladder's
 * and divider's Thevenin resistances

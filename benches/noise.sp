@@ -1,5 +1,12 @@
 * PRODAZ input noise, a .noise estimate of the auto-zero and compare configurations
-* The core's cells are placed here one by one, so that the bench can reach GP and GN.
+* The core's leaves are placed here one by one, so that the bench can reach GP and GN,
+* and it runs on their schematics with their estimated wire loads.
+.include $ROOT/build/xschem/drivers.spice
+.include $ROOT/build/xschem/bias.spice
+.include $ROOT/build/xschem/sampler.spice
+.include $ROOT/build/xschem/preamp.spice
+.include $ROOT/build/xschem/feedback.spice
+.include $ROOT/build/xschem/latch.spice
 
 * supplies, bias, and code 7 with the rail at its threshold, through the ladder's and
 * divider's Thevenin resistances

@@ -1,5 +1,4 @@
 * PRODAZ power at 100 MHz, sequencer as standard-cell transistors
-.include $ROOT/spice/core.spice
 .include $ROOT/spice/prodaz.spice
 .include $ROOT/build/synth/sequencer.spice
 .include $ROOT/benches/harness.spice

@@ -1,5 +1,4 @@
 * PRODAZ start-up: power-up with the rail above, then a power cycle with the rail below
-.include $ROOT/spice/core.spice
 .include $ROOT/spice/prodaz.spice
 .include $ROOT/build/synth/sequencer.spice
 .include $ROOT/benches/harness.spice

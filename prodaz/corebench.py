@@ -21,7 +21,7 @@ class PhaseBench:
     """A deck driven on the phase table, one input level a decision cycle after a warm-up cycle."""
 
     core = "xcore"
-    sources = ["core.spice"]
+    sources = []
 
     # Trip searches read settled levels, where a 20 ps step moves the preamp output by
     # under 0.02 mV; timing benches set a finer one
@@ -141,7 +141,7 @@ class AnalogBench(PhaseBench):
     """The analog channel from VMON or the pad to DEC at one code, the mux set by TEST."""
 
     core = "xdut.xcore"
-    sources = ["core.spice", "prodaz.spice"]
+    sources = ["prodaz.spice"]
 
     def __init__(self, name, code, test, duty=0.5):
         super().__init__(name, duty)
