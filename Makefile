@@ -6,7 +6,7 @@ BUILD := build
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists rtl test clean signoff channel plots layout core-netlist layout-png margins
+.PHONY: all netlists rtl test clean signoff channel plots crossings layout core-netlist layout-png margins
 
 all: netlists rtl layout core-netlist
 
@@ -69,3 +69,7 @@ channel: all
 # Datasheet plots from the last sign-off run
 plots:
 	$(PYTHON) -m prodaz.plots $(BUILD)/signoff/droop doc
+
+# Each block's shortest bench at the crossings, outside CI; writes doc/crossings.rst
+crossings: all
+	python3 crossings/run.py
