@@ -115,6 +115,81 @@ the test or run that covers it. Rows marked *own* are limits of this project, ke
        sign.
      - *own* row ``az_dis_raw`` on ``offset.raw_error_mv``, 30 samples at typical.
 
+
+Review of the first cut
+-----------------------
+The first cut, as it had landed (netlists, benches, sequencer and reports), was read by one
+reviewer who had no part in it, and its figures were compared with a clean CI run. Its
+findings are numbered on from the plan's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Slow corner, 45% clock: decision time 1.90 ns against 2 ns, with the strobe a fixed
+       1.375 ns after compare starts, so the drawn core's wiring (about 0.06 to 0.10 ns at X,
+       Y, the second stage, RST and DEC) lands on the 0.1 ns left.
+     - serious
+     - X and Y as back-to-back inverters, DEC's rising and falling paths balanced, the
+       schematic at most 1.75 ns at slow with wire loads a layout can honour, and DEC loaded
+       by the sequencer's input gates.
+     - ``decision_time`` on the extracted core, in ``signoff/core.toml`` and
+       ``signoff/droop.toml``.
+   * - 14
+     - Rail stepped from 0 V to 1.32 V at code 15: the gates' common level rises by about
+       0.45 V and recovers through the loads and FB switches in 4 to 5 ns, so GN reaches
+       VDDA + 0.34 V, the plates sit 0.32 mV off their sources when FB opens, and the raw
+       offset reads 1.19 mV off.
+     - serious
+     - A common-mode path for the gates that settles within FB, its loop shown stable.
+     - *own* rows ``gate_clamp``, ``settling`` and ``az_dis_raw``; the loop bench prints the
+       common-mode margin, which ``az_phase_margin`` judges with the differential one.
+   * - 15
+     - VDDD at 1.08 V with VDDA at 1.32 V: the latch's reset switch, driven from VDDD, no
+       longer equalizes X and Y, and the latch holds its decision through reset.
+     - serious
+     - The latch makes its own RST and RSTB on VDDA.
+     - The supply crossings of ``make crossings`` (``doc/crossings.rst``).
+   * - 16
+     - The trips bench took each trip from the zero of the preamp output and checked DEC only
+       3 mV either side, and the raw trip of ``az_dis_raw`` came from the preamp output too,
+       so the latch's share of the trip was in neither figure.
+     - serious
+     - Both trips taken from decisions: a staircase of 16 decisions 1 mV apart at each code in
+       the trips transient, and a staircase search for the raw trip.
+     - ``trip_accuracy``, *own* row ``trip_corners``, *own* row ``az_dis_raw``.
+   * - 17
+     - A FLAG that clears one decision late after the rail rises mid-cycle, or that lingers
+       through the first cycle after a flagged-to-above change, passed the false-flag count,
+       which skipped a cycle whose previous cycle was not above.
+     - serious
+     - FLAG must be low at the end of every counted above cycle.
+     - ``flag_false`` and the channel report, each with a test of a late-clearing record in
+       ``tests/test_report.py``.
+   * - 18
+     - Reset held before CLK runs: SEL, TESTSEL and the applied AZ_DIS had no reset, so they
+       were unknown in Icarus and several ladder taps could be on at power-up; the start-up
+       bench drove the phase lines at VDDD's final level while the supplies were at 0.
+     - moderate
+     - The mode registers reset asynchronously to code 0, TEST 0 and AZ_DIS 0; the power-up
+       runs on the gate-level sequencer, powered by VDDD, with CLK after the supplies.
+     - The sequencer's testbench checks every output after reset, before and after CLK
+       starts; ``startup_false`` and ``startup_live`` on the gate-level sequencer.
+   * - 19
+     - Slow corner, trips bench: code 0's trip read 6.4 mV below nominal and the error fell
+       with code, from the preamp output.
+     - moderate
+     - Taken from decisions, the trips lie within -1.4 and -0.3 mV of nominal at every corner,
+       resolved to the 1 mV step, with no growth at low codes (see the design notes, "Trip
+       points from decisions").
+     - *own* row ``trip_corners`` at every corner.
+
 Status
 ------
 Every finding has its test or run in CI. Three of the project's own rows that cover them are
