@@ -18,12 +18,12 @@ vaza aza_i 0 {vddd}
 vcmp cmp_i 0 0
 vrst rst_i 0 {vddd}
 
-xdrivers fb_i fix_i aza_i cmp_i rst_i fb fbb fix fixb aza azab cmp cmpb rst rstb vddd 0 drivers
+xdrivers fb_i fix_i aza_i cmp_i fb fbb fix fixb aza azab cmp cmpb vddd 0 drivers
 xbias ibias vbn vdda 0 bias
 xsampler vth vsig aza azab cmp cmpb gp gn bp bn vdda 0 sampler
 xpreamp gp gn op on fix fixb vbn vdda 0 preamp
 xfeedback on op gp gn fb fbb vdda 0 feedback
-xlatch op on rst rstb vbn dec vdda 0 latch
+xlatch op on rst_i cmp vbn dec vdda 0 latch
 cdec dec 0 5f
 
 * In compare the gates float on CP and CN. Their DC level comes through 1 GOhm from the

@@ -11,6 +11,14 @@ from .phases import capture_ns, compare_start_ns, edges, pwl, strobe_ns
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# DEC as the sequencer loads it: the two gates that DEC_IN reaches in its gate netlist, their
+# other inputs held high so that DEC switches them, and about 5 fF of route
+DEC_LOAD = [
+    "xdec_and dec_and vddd dec vddd 0 sg13g2_and2_1",
+    "xdec_nand dec_nand dec vddd vddd 0 sg13g2_nand2_1",
+    "xdec_route dec 0 cparasitic C=5f",
+]
+
 
 def rppd_length(ohms, width=1.0):
     """Length in um of an rppd bar of the given width with this resistance at typical."""
@@ -64,7 +72,7 @@ class PhaseBench:
             f"vaza aza_i 0 {pwl(edges('aza', cycles, self.duty), high)}",
             f"vcmp cmp_i 0 {pwl(edges('cmp', cycles, self.duty), high)}",
             f"vrst rst_i 0 {pwl(edges('rst', cycles, self.duty), high)}",
-            "cdec dec 0 5f",
+            *DEC_LOAD,
             f".save v(dec) v({core}.op) v({core}.on) v({core}.gp) v({core}.gn)",
             f".tran 5p {10.0 * cycles:.1f}n",
             ".control",

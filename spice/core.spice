@@ -3,7 +3,7 @@
 .subckt core VTH VSIG IBIAS FB_I FIX_I AZA_I CMP_I RST_I DEC VDDA VDDD VSS
 
 * Phase drivers
-xdrivers FB_I FIX_I AZA_I CMP_I RST_I FB FBB FIX FIXB AZA AZAB CMP CMPB RST RSTB VDDD VSS drivers
+xdrivers FB_I FIX_I AZA_I CMP_I FB FBB FIX FIXB AZA AZAB CMP CMPB VDDD VSS drivers
 
 * Bias line
 xbias IBIAS VBN VDDA VSS bias
@@ -17,7 +17,7 @@ xpreamp GP GN OP ON FIX FIXB VBN VDDA VSS preamp
 * Auto-zero feedback switches, each gate to its own drain
 xfeedback ON OP GP GN FB FBB VDDA VSS feedback
 
-* Latch and decision register
-xlatch OP ON RST RSTB VBN DEC VDDA VSS latch
+* Latch and decision register, reset from the sequencer's RST through its own VDDA buffers
+xlatch OP ON RST_I CMP VBN DEC VDDA VSS latch
 
 .ends core

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 200 100 200 {}
-L 4 -100 -20 -100 200 {}
-L 4 100 -20 100 200 {}
+L 4 -100 160 100 160 {}
+L 4 -100 -20 -100 160 {}
+L 4 100 -20 100 160 {}
 L 4 -120 0 -100 0 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=FB_I dir=in}
 T {FB_I} -95 -6 0 0 0.2 0.2 {}
@@ -23,9 +23,6 @@ T {AZA_I} -95 34 0 0 0.2 0.2 {}
 L 4 -120 60 -100 60 {}
 B 5 -122.5 57.5 -117.5 62.5 {name=CMP_I dir=in}
 T {CMP_I} -95 54 0 0 0.2 0.2 {}
-L 4 -120 80 -100 80 {}
-B 5 -122.5 77.5 -117.5 82.5 {name=RST_I dir=in}
-T {RST_I} -95 74 0 0 0.2 0.2 {}
 L 4 100 0 120 0 {}
 B 5 117.5 -2.5 122.5 2.5 {name=FB dir=out}
 T {FB} 95 -6 0 1 0.2 0.2 {}
@@ -50,17 +47,11 @@ T {CMP} 95 114 0 1 0.2 0.2 {}
 L 4 100 140 120 140 {}
 B 5 117.5 137.5 122.5 142.5 {name=CMPB dir=out}
 T {CMPB} 95 134 0 1 0.2 0.2 {}
-L 4 100 160 120 160 {}
-B 5 117.5 157.5 122.5 162.5 {name=RST dir=out}
-T {RST} 95 154 0 1 0.2 0.2 {}
-L 4 100 180 120 180 {}
-B 5 117.5 177.5 122.5 182.5 {name=RSTB dir=out}
-T {RSTB} 95 174 0 1 0.2 0.2 {}
+L 4 -120 80 -100 80 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=VDDD dir=inout}
+T {VDDD} -95 74 0 0 0.2 0.2 {}
 L 4 -120 100 -100 100 {}
-B 5 -122.5 97.5 -117.5 102.5 {name=VDDD dir=inout}
-T {VDDD} -95 94 0 0 0.2 0.2 {}
-L 4 -120 120 -100 120 {}
-B 5 -122.5 117.5 -117.5 122.5 {name=VSS dir=inout}
-T {VSS} -95 114 0 0 0.2 0.2 {}
-T {@symname} -60 205 0 0 0.2 0.2 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=VSS dir=inout}
+T {VSS} -95 94 0 0 0.2 0.2 {}
+T {@symname} -60 165 0 0 0.2 0.2 {}
 T {@name} -100 -40 0 0 0.2 0.2 {}

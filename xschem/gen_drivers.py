@@ -3,7 +3,7 @@
 
 from pathlib import Path
 
-PHASES = ["FB", "FIX", "AZA", "CMP", "RST"]
+PHASES = ["FB", "FIX", "AZA", "CMP"]
 PORTS = [f"{phase}_I" for phase in PHASES] + [
     name for phase in PHASES for name in (phase, phase + "B")
 ] + ["VDDD", "VSS"]

@@ -21,8 +21,8 @@ L 4 -120 40 -100 40 {}
 B 5 -122.5 37.5 -117.5 42.5 {name=RST dir=in}
 T {RST} -95 34 0 0 0.2 0.2 {}
 L 4 -120 60 -100 60 {}
-B 5 -122.5 57.5 -117.5 62.5 {name=RSTB dir=in}
-T {RSTB} -95 54 0 0 0.2 0.2 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=CMP dir=in}
+T {CMP} -95 54 0 0 0.2 0.2 {}
 L 4 -120 80 -100 80 {}
 B 5 -122.5 77.5 -117.5 82.5 {name=VBN dir=in}
 T {VBN} -95 74 0 0 0.2 0.2 {}
