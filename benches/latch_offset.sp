@@ -4,6 +4,7 @@
 
 * Supplies and bias
 vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
 vbias vbias 0 {vdd}
 ibias vbias ibias 10u
 xbias ibias vbn vdda 0 bias
@@ -15,16 +16,19 @@ von onsrc 0 pwl(0 {common + 0.01} 810n {common - 0.01025})
 rop opsrc op 10k
 ron onsrc on 10k
 
-* Reset phase on the core's timing, 50 ps edges through 1 kOhm
-vrst rstsrc 0 pulse(0 {vdd} 0.975n 50p 50p 7.45n 10n)
-vrstb rstbsrc 0 pulse({vdd} 0 0.975n 50p 50p 7.45n 10n)
+* Reset and compare phases from the sequencer on VDDD, 50 ps edges through 1 kOhm
+vrst rstsrc 0 pulse(0 {vddd} 0.975n 50p 50p 7.45n 10n)
+vcmp cmpsrc 0 pulse(0 {vddd} 7.225n 50p 50p 2.45n 10n)
 rrst rstsrc rst 1k
-rrstb rstbsrc rstb 1k
+rcmp cmpsrc cmp 1k
 
-xlatch op on rst rstb vbn dec vdda 0 latch
-cdec dec 0 5f
+* Latch, DEC loaded by the sequencer's two input gates and its route
+xlatch op on rst cmp vbn dec vdda 0 latch
+xdec_and dec_and vddd dec vddd 0 sg13g2_and2_1
+xdec_nand dec_nand dec vddd vddd 0 sg13g2_nand2_1
+xdec_route dec 0 cparasitic C=5f
 
-.save v(dec) v(vdda) v(xlatch.x) v(xlatch.y) v(xlatch.lt) i(vdda)
+.save v(dec) v(vdda) v(xlatch.x) v(xlatch.y) v(xlatch.sx) v(xlatch.sy) v(xlatch.tail) i(vdda)
 
 .control
 set num_threads=1
@@ -55,10 +59,10 @@ end
 echo "latch_offset: $&flips changes of DEC over the ramp"
 echo "trip_mv = $&trip"
 
-* Regeneration time constant from the growth of X - Y six cycles (3 mV) before the trip
-* Measure near the trip, because the latch gains before the strobe and starts far apart at large inputs.
-let split = v(xlatch.x) - v(xlatch.y)
-let before = (last - 6)*10n + 7.5n
+* Regeneration time constant from the growth of SY - SX six cycles (3 mV) before the trip
+* Take the second stage's nodes, because they decide DEC and the boost stops once they have.
+let split = v(xlatch.sy) - v(xlatch.sx)
+let before = (last - 6)*10n + 8.5n
 meas tran small when split=0.02 rise=1 td=$&before
 meas tran large when split=0.08 rise=1 td=$&before
 let tau = (large - small)/log(4)*1e9
@@ -66,7 +70,7 @@ echo "regeneration_tau_ns = $&tau"
 
 * Reset level, headroom of tail, pair and PMOS, and supply power
 meas tran reset_level find v(xlatch.x) at=8.4n
-meas tran tail_node find v(xlatch.lt) at=8.4n
+meas tran tail_node find v(xlatch.tail) at=8.4n
 let pair_room = reset_level - tail_node
 let pmos_room = supply - reset_level
 echo "reset_level_v = $&reset_level"

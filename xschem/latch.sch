@@ -88,7 +88,7 @@ C {lab_pin.sym} -80 270 0 1 {name=l45 lab=TAIL}
 C {lab_pin.sym} -120 300 0 0 {name=l46 lab=CMP}
 C {lab_pin.sym} -80 330 0 1 {name=l47 lab=COMPARE}
 C {lab_pin.sym} -80 300 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 450 0 0 {name=M13 l=1u w=14u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 450 0 0 {name=M13 l=1u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 420 0 1 {name=l49 lab=COMPARE}
 C {lab_pin.sym} -120 450 0 0 {name=l50 lab=VBN}
 C {lab_pin.sym} -80 480 0 1 {name=l51 lab=VSS}
