@@ -41,7 +41,7 @@ rrst rstsrc rst_i 1k
 xcore vth vsig ibias fb_i fix_i aza_i cmp_i rst_i dec vdda vddd 0 core
 cdec dec 0 5f
 
-.save v(vdda) v(vddd) v(dec) v(xcore.cmp) v(xcore.cmpb) v(xcore.rst) v(xcore.rstb) v(xcore.gp) v(xcore.gn) v(xcore.op) v(xcore.on) v(xcore.bp) v(xcore.bn)
+.save v(vdda) v(vddd) v(dec) v(xcore.cmp) v(xcore.cmpb) v(xcore.xlatch.reset) v(xcore.xlatch.reset_b) v(xcore.gp) v(xcore.gn) v(xcore.op) v(xcore.on) v(xcore.bp) v(xcore.bn)
 + i(vdda) i(vddd) i(vbias)
 
 .control
@@ -127,8 +127,8 @@ echo "decision_ns = $&decision"
 * Driver delay and skew of the compare and reset edges
 meas tran cmp_on when v(xcore.cmp)=$&half rise=1 td=17n
 meas tran cmpb_on when v(xcore.cmpb)=$&half fall=1 td=17n
-meas tran rst_off when v(xcore.rst)=$&half fall=1 td=18n
-meas tran rstb_off when v(xcore.rstb)=$&half rise=1 td=18n
+meas tran rst_off when v(xcore.xlatch.reset)=$&half fall=1 td=18n
+meas tran rstb_off when v(xcore.xlatch.reset_b)=$&half rise=1 td=18n
 let low = supply*0.1
 let high = supply*0.9
 meas tran cmp_edge trig v(xcore.cmp) val=$&low rise=1 td=17n targ v(xcore.cmp) val=$&high rise=1 td=17n
