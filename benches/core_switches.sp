@@ -25,8 +25,7 @@ vfb fb 0 {vdd}
 vfbb fbb 0 0
 vfix fix 0 0
 vfixb fixb 0 {vdd}
-xpreamp pgp pgn pop pon fix fixb vbn vfix vdda 0 preamp
-xcmfb pop pon pop pon vfix vbn vdda 0 cmfb
+xpreamp pgp pgn pop pon fix fixb vbn vdda 0 preamp
 xfeedback pon pop pgp pgn fb fbb vdda 0 feedback
 
 .control

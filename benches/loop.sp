@@ -17,13 +17,11 @@ vaza aza_i 0 {vddd}
 vcmp cmp_i 0 0
 vrst rst_i 0 {vddd}
 
-* Place the core cells, with the feedback switches on gate nodes of their own (fp, fn) and
-* the common-mode feedback sensing on nodes of its own (sp, sn)
+* Place the core cells, with the feedback switches on gate nodes of their own (fp, fn)
 xdrivers fb_i fix_i aza_i cmp_i rst_i fb fbb fix fixb aza azab cmp cmpb rst rstb vddd 0 drivers
 xbias ibias vbn vdda 0 bias
 xsampler vth vsig aza azab cmp cmpb gp gn bp bn vdda 0 sampler
-xpreamp gp gn op on fix fixb vbn vfix vdda 0 preamp
-xcmfb sp sn op on vfix vbn vdda 0 cmfb
+xpreamp gp gn op on fix fixb vbn vdda 0 preamp
 xfeedback on op fp fn fb fbb vdda 0 feedback
 xlatch op on rst rstb vbn dec vdda 0 latch
 cdec dec 0 5f
@@ -35,14 +33,9 @@ vbreakn gn fn dc 0 ac 0
 iinjp 0 gp dc 0 ac 0
 iinjn 0 gn dc 0 ac 0
 
-* Break the output common-mode feedback at its sense gates, which draw no current, so a
-* voltage injection alone gives its loop gain
-vsensep sp op dc 0 ac 0
-vsensen sn on dc 0 ac 0
-
 .control
 op
-echo "loop: auto-zero level GP $&v(gp) V, GN $&v(gn) V, OP $&v(op) V, ON $&v(on) V, VFIX $&v(vfix) V"
+echo "loop: auto-zero level GP $&v(gp) V, GN $&v(gn) V, OP $&v(op) V, ON $&v(on) V"
 
 * Inject voltage, differential then common mode
 alter vbreakp acmag=1
@@ -54,7 +47,7 @@ let tv = -(v(fp) - v(fn)) / (v(gp) - v(gn))
 
 alter vbreakn acphase=0
 ac dec 50 1k 100g
-set gate_cm_voltage = $curplot
+set cm_voltage = $curplot
 let tv = -(v(fp) + v(fn)) / (v(gp) + v(gn))
 
 * Inject current, differential then common mode
@@ -70,35 +63,23 @@ let ti = probe / (1 - probe)
 
 alter iinjn acphase=0
 ac dec 50 1k 100g
-set gate_cm_current = $curplot
+set cm_current = $curplot
 let probe = (i(vbreakp) + i(vbreakn)) / 2
 let ti = probe / (1 - probe)
 
-* Inject common-mode voltage at the output common-mode feedback's sense gates
-alter iinjp acmag=0
-alter iinjn acmag=0
-alter vsensep acmag=1
-alter vsensen acmag=1
-ac dec 50 1k 100g
-set cm_sense = $curplot
-let tv = -(v(op) + v(on)) / (v(sp) + v(sn))
-
 * Combine both injections into the loop gain of each mode
 let dm_t = ({$dm_voltage}.tv * {$dm_current}.ti - 1) / ({$dm_voltage}.tv + {$dm_current}.ti + 2)
-let gate_cm_t = ({$gate_cm_voltage}.tv * {$gate_cm_current}.ti - 1) / ({$gate_cm_voltage}.tv + {$gate_cm_current}.ti + 2)
-let cm_t = {$cm_sense}.tv
+let cm_t = ({$cm_voltage}.tv * {$cm_current}.ti - 1) / ({$cm_voltage}.tv + {$cm_current}.ti + 2)
 let dm_gain = mag(dm_t)
-let gate_cm_gain = mag(gate_cm_t)
 let cm_gain = mag(cm_t)
 let dm_phase = cph(dm_t) * 180 / pi
-let gate_cm_phase = cph(gate_cm_t) * 180 / pi
 let cm_phase = cph(cm_t) * 180 / pi
 let last = length(dm_gain) - 1
 
 * Measure each mode at its crossings of unity: the first and last falling ones, and the
 * first rising one where the gain starts below 1. The worst crossing sets the margin.
 * The checks ahead of them make sure that every measured crossing exists.
-foreach mode dm gate_cm cm
+foreach mode dm cm
   let dc_gain = {$mode}_gain[0]
   let dc_phase = {$mode}_phase[0]
   let top_gain = {$mode}_gain[last]
@@ -156,24 +137,18 @@ foreach mode dm gate_cm cm
   end
 end
 
-* Keep the worst loop that crosses unity. The output common-mode feedback must cross; the
-* gates' common level through FB alone counts only where it crosses too.
+* Keep the worst mode that crosses unity
 if dm_crossed eq 0
   echo "loop: error, the differential loop gain never reaches unity"
   quit 1
 end
-if cm_crossed eq 0
-  echo "loop: error, the output common-mode loop gain never reaches unity"
-  quit 1
-end
 let phase_margin = dm_margin
-if cm_margin lt phase_margin
-  let phase_margin = cm_margin
-end
-if gate_cm_crossed eq 1
-  if gate_cm_margin lt phase_margin
-    let phase_margin = gate_cm_margin
+if cm_crossed eq 1
+  if cm_margin lt phase_margin
+    let phase_margin = cm_margin
   end
+else
+  echo "loop: the common-mode loop has no crossover, so phase_margin_deg is the differential margin alone"
 end
 echo "phase_margin_deg = $&phase_margin"
 
@@ -182,7 +157,5 @@ echo "phase_margin_deg = $&phase_margin"
 * common mode, which the loop hardly speeds up.
 let settle = 1e9 / (2 * pi * dm_unity)
 echo "loop_settle_ns_dm = $&settle"
-let settle = 1e9 / (2 * pi * cm_unity)
-echo "loop_settle_ns_cm = $&settle"
 .endc
 .end

@@ -21,8 +21,7 @@ vrst rst_i 0 {vddd}
 xdrivers fb_i fix_i aza_i cmp_i rst_i fb fbb fix fixb aza azab cmp cmpb rst rstb vddd 0 drivers
 xbias ibias vbn vdda 0 bias
 xsampler vth vsig aza azab cmp cmpb gp gn bp bn vdda 0 sampler
-xpreamp gp gn op on fix fixb vbn vfix vdda 0 preamp
-xcmfb op on op on vfix vbn vdda 0 cmfb
+xpreamp gp gn op on fix fixb vbn vdda 0 preamp
 xfeedback on op gp gn fb fbb vdda 0 feedback
 xlatch op on rst rstb vbn dec vdda 0 latch
 cdec dec 0 5f

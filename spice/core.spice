@@ -12,10 +12,7 @@ xbias IBIAS VBN VDDA VSS bias
 xsampler VTH VSIG AZA AZAB CMP CMPB GP GN BP BN VDDA VSS sampler
 
 * Preamp: pair, loads, FIX switches and replica, gate clamp
-xpreamp GP GN OP ON FIX FIXB VBN VFIX VDDA VSS preamp
-
-* Output common level held at the replica level, and through FB the gates' level
-xcmfb OP ON OP ON VFIX VBN VDDA VSS cmfb
+xpreamp GP GN OP ON FIX FIXB VBN VDDA VSS preamp
 
 * Auto-zero feedback switches, each gate to its own drain
 xfeedback ON OP GP GN FB FBB VDDA VSS feedback

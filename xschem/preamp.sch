@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {wide pair in moderate inversion for A of 5} -80 80 0 0 0.2 0.2 {}
-T {eight 10 uA units, 80 uA tail, 10 uA of it taken by the steering sources} 80 260 0 0 0.2 0.2 {}
+T {seven 10 uA units, 70 uA tail} 80 260 0 0 0.2 0.2 {}
 T {10.8 kOhm for A of 5, 0.4 ns with the latch as load} 40 -330 0 0 0.2 0.2 {}
 T {FIX, sized as FB to settle in 3.75 ns} 1160 -330 0 0 0.2 0.2 {}
 T {replica half at 10 uA, R scaled by 3.5} 1740 -330 0 0 0.2 0.2 {}
@@ -18,7 +18,6 @@ C {opin.sym} -300 -280 0 0 {name=p4 lab=ON}
 C {ipin.sym} -300 -160 0 0 {name=p7 lab=FIX}
 C {ipin.sym} -300 -120 0 0 {name=p8 lab=FIXB}
 C {ipin.sym} -300 -80 0 0 {name=p9 lab=VBN}
-C {opin.sym} -300 -240 0 0 {name=p12 lab=VFIX}
 C {iopin.sym} -300 -40 0 0 {name=p10 lab=VDDA}
 C {iopin.sym} -300 0 0 0 {name=p11 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -31,7 +30,7 @@ C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=OP}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=GN}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 150 200 0 0 {name=M3 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 150 200 0 0 {name=M3 l=1u w=14u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 170 170 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 130 200 0 0 {name=l10 lab=VBN}
 C {lab_pin.sym} 170 230 0 1 {name=l11 lab=VSS}

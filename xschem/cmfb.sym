@@ -1,39 +1,0 @@
-v {xschem version=3.4.7 file_version=1.2}
-G {}
-K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
-}
-V {}
-S {}
-E {}
-L 4 -100 -20 100 -20 {}
-L 4 -100 160 100 160 {}
-L 4 -100 -20 -100 160 {}
-L 4 100 -20 100 160 {}
-L 4 -120 0 -100 0 {}
-B 5 -122.5 -2.5 -117.5 2.5 {name=SP dir=in}
-T {SP} -95 -6 0 0 0.2 0.2 {}
-L 4 -120 20 -100 20 {}
-B 5 -122.5 17.5 -117.5 22.5 {name=SN dir=in}
-T {SN} -95 14 0 0 0.2 0.2 {}
-L 4 100 40 120 40 {}
-B 5 117.5 37.5 122.5 42.5 {name=OP dir=out}
-T {OP} 95 34 0 1 0.2 0.2 {}
-L 4 100 60 120 60 {}
-B 5 117.5 57.5 122.5 62.5 {name=ON dir=out}
-T {ON} 95 54 0 1 0.2 0.2 {}
-L 4 -120 80 -100 80 {}
-B 5 -122.5 77.5 -117.5 82.5 {name=VFIX dir=in}
-T {VFIX} -95 74 0 0 0.2 0.2 {}
-L 4 -120 100 -100 100 {}
-B 5 -122.5 97.5 -117.5 102.5 {name=VBN dir=in}
-T {VBN} -95 94 0 0 0.2 0.2 {}
-L 4 -120 120 -100 120 {}
-B 5 -122.5 117.5 -117.5 122.5 {name=VDDA dir=inout}
-T {VDDA} -95 114 0 0 0.2 0.2 {}
-L 4 -120 140 -100 140 {}
-B 5 -122.5 137.5 -117.5 142.5 {name=VSS dir=inout}
-T {VSS} -95 134 0 0 0.2 0.2 {}
-T {@symname} -60 165 0 0 0.2 0.2 {}
-T {@name} -100 -40 0 0 0.2 0.2 {}
