@@ -208,3 +208,112 @@ Three causes were found, each by extracting the layout without one part:
 The same extraction now gives GP 40 fF (VSS 18, BP 8, GN 7), GN 34 fF, OP 14.5 fF and ON
 12 fF (6 fF of each to TAIL). About 25 fF of GP's and 20 fF of GN's come from the capacitor
 array, most of it between the plates and their buses and the dummy ring.
+
+Gates' common level
+-------------------
+In auto-zero the gates' common level reaches the preamp only through the FB switches and the
+loads, and the tail current source gives it a loop gain of -21 to -23 dB, so it has no
+crossover. Three common-mode paths for the gates were tried against the rows gate_clamp,
+settling and az_dis_raw. None met any of the three rows, and none is kept: the preamp is the
+first cut's. The figures of the first cut that they are measured against are these (schematic,
+``signoff sim signoff/droop.toml BENCH --corner tt``):
+
+========================  ==============  ==========
+Row                       First cut       Limit
+========================  ==============  ==========
+gate_clamp (channel)      -123.5 mV       at least 0
+settling (trips)          0.304 mV        at most 0.2
+az_dis_raw (offset)       1.257 mV        at most 0.5
+========================  ==============  ==========
+
+The az_dis_raw figure comes from the offset bench that takes the raw trip from decisions
+(sample 11, 13 of 30 samples outside); the 1.19 mV in ``signoff/pending`` came from the
+earlier bench.
+
+Where the gates' peak comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The entry "Gates above VDDA + 0.2 V after a full-scale rail step" puts the peak after a slow
+recovery in auto-zero. The channel record at typical shows otherwise. The rail ramps from 0 V
+to 1.32 V between 380 and 381 ns, after FB has opened, and GN peaks at 1.523 V at 383.9 ns, in
+the compare phase of that same cycle. There CP moves from VTH to the new VSIG (0.99 V to
+1.16 V) and CN from the old VSIG to VTH (0.03 V to 0.99 V), so the floating gates rise by
+about 0.45 V in common and the clamp holds their difference near 0.48 V. The gates' level
+before the step is the normal auto-zero level (0.78 V). A path that acts in auto-zero cannot
+reach this peak. It needs a limit that acts in compare, or a lower auto-zero level of the
+outputs, which also moves the latch's input level.
+
+Where the plates' residue comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A scratch deck of the analog channel (divider, muxes, ladder and core, phases as the sequencer
+makes them, code 0 with the rail held at its threshold, typical) gives the plates 0.23 and
+0.26 mV above their ideal sources when FB opens, close to the trips bench. At 3.5 ns the tap
+node itself sits 0.12 mV above its ideal value, still settling after the sampler's edges, and
+the plate sits 0.11 mV above the node, driven by the current that the slowly rising gates'
+level draws through CP. Ideal elements in place of a common-mode path, in the same deck, show
+how the two parts trade:
+
+==================================================  =========  =========
+Common-mode path in auto-zero (ideal elements)      CP plate   CN plate
+==================================================  =========  =========
+none, the first cut                                 +0.23 mV   +0.26 mV
+outputs' level held, 2 mS on each output            -0.39 mV   -0.42 mV
+gates' level sensed, outputs driven, 2 mS           -0.39 mV   -0.41 mV
+gates' level held on the gates, 1 mS on each gate   -0.10 mV   -0.24 mV
+each gate tied to VFIX through 5 kOhm               -0.09 mV   -0.08 mV
+==================================================  =========  =========
+
+A stiff gates' level removes the slow current but lets CP load the sources fully, so the
+sources' own settling grows and changes sign. A path that acts through the FB switches makes
+the residue larger than the first cut's. Only a current on the gates themselves helps, and it
+can't be made of transistors without a mismatch between the two gates, which auto-zero would
+store.
+
+Attempt 1: output common-mode feedback, always on
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A leaf cmfb sensed OP and ON with an NMOS pair against VFIX (8/0.5 um devices, 30 uA tail),
+and its PMOS mirror's output drove two 4/0.3 um PMOS sources into OP and ON, about 5 uA each.
+The preamp tail went to eight units, so that the loads still carried 35 uA each. Through FB the
+gates followed the outputs. The loop bench broke the feedback at its sense gates. Figures on
+the schematic, ``signoff sim`` at the corners named:
+
+=============================================  ============  ============  ============
+Figure                                         tt            slow          fast
+=============================================  ============  ============  ============
+loop: common-mode margin, unity                93 deg,       102 deg,      88 deg,
+                                               106 MHz       125 MHz       91 MHz
+loop: common-mode time constant                1.50 ns       1.27 ns       1.75 ns
+loop: differential margin                      113 deg       106 deg       123 deg
+channel: gate_room_mv                          -89.8         not run       not run
+trips: settling_mv                             0.488         (tt only)     (tt only)
+offset: raw_error_mv, worst of 30              1.829         not run       not run
+offset: offset sigma                           1.252 mV      not run       not run
+decision: decision_ns                          not run       1.846         not run
+=============================================  ============  ============  ============
+
+A scratch operating point gave 145.6 uW for the preamp and cmfb at typical, and a scratch AC
+run gave a gain of 5.36, 6.21 and 4.16 and an output time constant of 0.43, 0.49 and 0.38 ns
+at typical, slow and fast, against 0.28, 0.32 and 0.24 ns for the first cut. The sense gates
+loaded the outputs. Sense devices of 2/0.3 um brought the time constant back to 0.31, 0.35 and
+0.27 ns, but the channel deck's residue at code 0 then grew to -0.50 and -0.57 mV. The gates'
+peak fell by 34 mV only because the square-law sense pulls the outputs' level down when they
+carry a large difference in auto-zero (0.73 V against 0.78 V with the rail at 0 V). Settling
+and the raw error got worse, so the cell was removed again.
+
+Attempt 2: common-mode feedback only in auto-zero
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Sensing GP and GN against VFIX and steering the tail, as first planned, put the feedback in a
+loop with CP through the FB switches and the loads. In a scratch copy of the loop bench its
+margin at slow was 30 to 47 deg for a unity frequency of 110 to 160 MHz, and it rang. Sensing
+the outputs and holding the steering gate in compare with a switch, or switching the sense
+amplifier's tail off in compare, kicked the steering gate at every phase edge: a scratch deck
+of the core at code 7 gave plates 6.1 and 5.4 mV, and 4.4 and 3.6 mV, off their sources when
+FB opens, against 0.50 and 0.32 mV for the first cut in the same deck.
+
+Attempt 3: common-mode reference for the gates in auto-zero
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Each gate was tied to VFIX in FB through a transmission gate (1 um PMOS, 0.5 um NMOS) and an
+rppd resistor. In the channel deck at code 0 the plates sat +0.19 and +0.31 mV off with 10 kOhm,
+and +0.16 and +0.28 mV with 20 kOhm, no better than the first cut. The ideal 5 kOhm tie of the
+table above is better, but it also loads the outputs in auto-zero and cuts the loop gain that
+stores the offset to about 0.28 of A, which would raise the preamp's share of the offset sigma
+about 2.5 times.
