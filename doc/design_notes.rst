@@ -244,8 +244,8 @@ outputs, which also moves the latch's input level.
 
 Where the plates' residue comes from
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-A scratch deck of the analog channel (divider, muxes, ladder and core, phases as the sequencer
-makes them, code 0 with the rail held at its threshold, typical) gives the plates 0.23 and
+A scratch ngspice deck of the analog channel on its schematics (divider, muxes, ladder and
+core, phases as the sequencer makes them, code 0 with the rail held at its threshold, typical) gives the plates 0.23 and
 0.26 mV above their ideal sources when FB opens, close to the trips bench. At 3.5 ns the tap
 node itself sits 0.12 mV above its ideal value, still settling after the sampler's edges, and
 the plate sits 0.11 mV above the node, driven by the current that the slowly rising gates'
@@ -296,14 +296,15 @@ at typical, slow and fast, against 0.28, 0.32 and 0.24 ns for the first cut. The
 loaded the outputs. Sense devices of 2/0.3 um brought the time constant back to 0.31, 0.35 and
 0.27 ns, but the channel deck's residue at code 0 then grew to -0.50 and -0.57 mV. The gates'
 peak fell by 34 mV only because the square-law sense pulls the outputs' level down when they
-carry a large difference in auto-zero (0.73 V against 0.78 V with the rail at 0 V). Settling
-and the raw error got worse, so the cell was removed again.
+carry a large difference in auto-zero (0.73 V against 0.78 V with the rail at 0 V). Settling,
+the raw error and the offset sigma (1.124 mV for the first cut) got worse, so the cell was
+removed again.
 
 Attempt 2: common-mode feedback only in auto-zero
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Sensing GP and GN against VFIX and steering the tail, as first planned, put the feedback in a
 loop with CP through the FB switches and the loads. In a scratch copy of the loop bench its
-margin at slow was 30 to 47 deg for a unity frequency of 110 to 160 MHz, and it rang. Sensing
+margin at slow was 30 to 48 deg for a unity frequency of 114 to 160 MHz, and it rang. Sensing
 the outputs and holding the steering gate in compare with a switch, or switching the sense
 amplifier's tail off in compare, kicked the steering gate at every phase edge: a scratch deck
 of the core at code 7 gave plates 6.1 and 5.4 mV, and 4.4 and 3.6 mV, off their sources when
@@ -314,6 +315,6 @@ Attempt 3: common-mode reference for the gates in auto-zero
 Each gate was tied to VFIX in FB through a transmission gate (1 um PMOS, 0.5 um NMOS) and an
 rppd resistor. In the channel deck at code 0 the plates sat +0.19 and +0.31 mV off with 10 kOhm,
 and +0.16 and +0.28 mV with 20 kOhm, no better than the first cut. The ideal 5 kOhm tie of the
-table above is better, but it also loads the outputs in auto-zero and cuts the loop gain that
-stores the offset to about 0.28 of A, which would raise the preamp's share of the offset sigma
-about 2.5 times.
+table above is better, but it also loads the outputs in auto-zero. A hand estimate puts the
+loop gain that stores the offset at about 0.28 of A, which would raise the preamp's share of
+the offset sigma about 2.5 times.
