@@ -245,8 +245,9 @@ outputs, which also moves the latch's input level.
 Where the plates' residue comes from
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 A scratch ngspice deck of the analog channel on its schematics (divider, muxes, ladder and
-core, phases as the sequencer makes them, code 0 with the rail held at its threshold, typical) gives the plates 0.23 and
-0.26 mV above their ideal sources when FB opens, close to the trips bench. At 3.5 ns the tap
+core, phases as the sequencer makes them, code 0 with the rail held at its threshold,
+typical) gives the plates 0.23 and 0.26 mV above their ideal sources when FB opens, close to
+the trips bench. At 3.5 ns the tap
 node itself sits 0.12 mV above its ideal value, still settling after the sampler's edges, and
 the plate sits 0.11 mV above the node, driven by the current that the slowly rising gates'
 level draws through CP. Ideal elements in place of a common-mode path, in the same deck, show
@@ -264,9 +265,9 @@ each gate tied to VFIX through 5 kOhm               -0.09 mV   -0.08 mV
 
 A stiff gates' level removes the slow current but lets CP load the sources fully, so the
 sources' own settling grows and changes sign. A path that acts through the FB switches makes
-the residue larger than the first cut's. Only a current on the gates themselves helps, and it
-can't be made of transistors without a mismatch between the two gates, which auto-zero would
-store.
+the residue larger than the first cut's. Only a current on the gates themselves helps, and a
+transistor version of it brings a mismatch between the two gates' currents, which auto-zero
+would store as offset.
 
 Attempt 1: output common-mode feedback, always on
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
