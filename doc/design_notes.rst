@@ -214,8 +214,9 @@ Gates' common level
 In auto-zero the gates' common level reaches the preamp only through the FB switches and the
 loads, and the tail current source gives it a loop gain of -21 to -23 dB, so it has no
 crossover. Three common-mode paths for the gates were tried against the rows gate_clamp,
-settling and az_dis_raw. None met any of the three rows, and none is kept: the preamp is the
-first cut's. The figures of the first cut that they are measured against are these (schematic,
+settling and az_dis_raw. None met any of the three rows, and none is kept. The gate_clamp row
+is met instead by a limit on each gate that acts in compare (see the last entry). The figures
+of the first cut that the attempts are measured against are these (schematic,
 ``signoff sim signoff/droop.toml BENCH --corner tt``):
 
 ========================  ==============  ==========
@@ -319,3 +320,32 @@ and +0.16 and +0.28 mV with 20 kOhm, no better than the first cut. The ideal 5 k
 table above is better, but it also loads the outputs in auto-zero. A hand estimate puts the
 loop gain that stores the offset at about 0.28 of A, which would raise the preamp's share of
 the offset sigma about 2.5 times.
+
+Limit on the gates in compare
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Because the peak falls in compare, the preamp now limits each gate there. A PMOS of 8/0.13 um
+(two fingers) runs from GP, and one from GN, to VSS, with its gate on VFIX and its well on
+VDDA. It conducts once its gate node rises about |VTP| above VFIX, which is near VDDA. In
+auto-zero and near the trip point the gates sit at VFIX's level, where both devices are off
+with V_SG near 0, so they store nothing and their leakage is common to both gates. The clamp
+M14/M15 still holds the gates' difference. A 4 um device left the peak 4.2 mV above the limit
+at typical. Figures on the schematic with the 8 um devices, ``signoff sim`` at the corner
+named:
+
+====================================  ==========  ==========  ==========
+Figure                                tt          slow        fast
+====================================  ==========  ==========  ==========
+channel: gate_room_mv                 15.3        45.3        56.3
+channel: highest gate                 1.385 V     1.235 V     1.464 V
+channel: wrong decisions              0           0           0
+loop: phase_margin_deg                117.2       111.8       128.0
+trips: settling_mv, trip_accuracy     0.290,      not run     not run
+                                      1.34 mV
+offset: offset sigma, raw_error_mv    1.116,      not run     not run
+                                      1.371 mV
+decision: decision_ns                 not run     1.878       not run
+====================================  ==========  ==========  ==========
+
+Without the limit the same tree gave 1.882 ns at slow in the decision bench. The drawn core
+does not hold the two devices yet, so its LVS will differ from the schematic until they are
+drawn beside the clamp.

@@ -12,12 +12,15 @@ xbias IBIAS VBN VDDA VSS bias
 xsampler VTH VSIG AZA AZAB CMP CMPB GP GN BP BN VDDA VSS sampler
 
 * Preamp: pair, loads, FIX switches and replica, gate clamp
-xpreamp GP GN OP ON FIX FIXB VBN VDDA VSS preamp
+xpreamp GP GN OP ON FIX FIXB VBN VFIX VDDA VSS preamp
 
 * Auto-zero feedback switches, each gate to its own drain
 xfeedback ON OP GP GN FB FBB VDDA VSS feedback
 
 * Latch and decision register
 xlatch OP ON RST RSTB VBN DEC VDDA VSS latch
+
+* Gate limit in compare, last so that the other devices keep their mismatch draws
+xgatelimit GP GN VFIX VDDA VSS gatelimit
 
 .ends core

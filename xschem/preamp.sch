@@ -11,7 +11,6 @@ T {FIX, sized as FB to settle in 3.75 ns} 1160 -330 0 0 0.2 0.2 {}
 T {replica half at 10 uA, R scaled by 3.5} 1740 -330 0 0 0.2 0.2 {}
 T {GP-GN clamp, off near the trip point} 2060 80 0 0 0.2 0.2 {}
 T {output wire estimates} 2560 -330 0 0 0.2 0.2 {}
-T {gate limit, on above VFIX + |VTP|, near VDDA} 2060 280 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -400 0 0 {name=p1 lab=GP}
 C {iopin.sym} -300 -360 0 0 {name=p2 lab=GN}
 C {opin.sym} -300 -320 0 0 {name=p3 lab=OP}
@@ -19,6 +18,7 @@ C {opin.sym} -300 -280 0 0 {name=p4 lab=ON}
 C {ipin.sym} -300 -160 0 0 {name=p7 lab=FIX}
 C {ipin.sym} -300 -120 0 0 {name=p8 lab=FIXB}
 C {ipin.sym} -300 -80 0 0 {name=p9 lab=VBN}
+C {opin.sym} -300 -240 0 0 {name=p12 lab=VFIX}
 C {iopin.sym} -300 -40 0 0 {name=p10 lab=VDDA}
 C {iopin.sym} -300 0 0 0 {name=p11 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -94,13 +94,3 @@ C {lab_pin.sym} 2800 -220 0 1 {name=l70 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 3000 -250 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 3000 -280 0 1 {name=l71 lab=VFIX}
 C {lab_pin.sym} 3000 -220 0 1 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 400 0 0 {name=M16 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 370 0 1 {name=l73 lab=GP}
-C {lab_pin.sym} 2080 400 0 0 {name=l74 lab=VFIX}
-C {lab_pin.sym} 2120 430 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 2120 400 0 1 {name=l76 lab=VDDA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 400 0 0 {name=M17 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 370 0 1 {name=l77 lab=GN}
-C {lab_pin.sym} 2380 400 0 0 {name=l78 lab=VFIX}
-C {lab_pin.sym} 2420 430 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 2420 400 0 1 {name=l80 lab=VDDA}

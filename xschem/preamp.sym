@@ -32,6 +32,9 @@ T {FIXB} -95 54 0 0 0.2 0.2 {}
 L 4 -120 80 -100 80 {}
 B 5 -122.5 77.5 -117.5 82.5 {name=VBN dir=in}
 T {VBN} -95 74 0 0 0.2 0.2 {}
+L 4 100 40 120 40 {}
+B 5 117.5 37.5 122.5 42.5 {name=VFIX dir=out}
+T {VFIX} 95 34 0 1 0.2 0.2 {}
 L 4 -120 100 -100 100 {}
 B 5 -122.5 97.5 -117.5 102.5 {name=VDDA dir=inout}
 T {VDDA} -95 94 0 0 0.2 0.2 {}
