@@ -18,6 +18,7 @@ C {opin.sym} -300 -280 0 0 {name=p4 lab=ON}
 C {ipin.sym} -300 -160 0 0 {name=p7 lab=FIX}
 C {ipin.sym} -300 -120 0 0 {name=p8 lab=FIXB}
 C {ipin.sym} -300 -80 0 0 {name=p9 lab=VBN}
+C {opin.sym} -300 -240 0 0 {name=p12 lab=VFIX}
 C {iopin.sym} -300 -40 0 0 {name=p10 lab=VDDA}
 C {iopin.sym} -300 0 0 0 {name=p11 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
