@@ -7,6 +7,7 @@
 .include $ROOT/build/xschem/preamp.spice
 .include $ROOT/build/xschem/feedback.spice
 .include $ROOT/build/xschem/latch.spice
+.include $ROOT/build/xschem/gatelimit.spice
 
 * supplies, bias, and code 7 with the rail at its threshold, through the ladder's and
 * divider's Thevenin resistances
@@ -28,7 +29,8 @@ vrst rst_i 0 {vddd}
 xdrivers fb_i fix_i aza_i cmp_i fb fbb fix fixb aza azab cmp cmpb vddd 0 drivers
 xbias ibias vbn vdda 0 bias
 xsampler vth vsig aza azab cmp cmpb gp gn bp bn vdda 0 sampler
-xpreamp gp gn op on fix fixb vbn vdda 0 preamp
+xpreamp gp gn op on fix fixb vbn vfix vdda 0 preamp
+xgatelimit gp gn vfix vdda 0 gatelimit
 xfeedback on op gp gn fb fbb vdda 0 feedback
 xlatch op on rst_i cmp vbn dec vdda 0 latch
 cdec dec 0 5f
