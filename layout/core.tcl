@@ -465,7 +465,9 @@ proc hang {name gencell x ytop width length gate left right gates strips} {
     foreach side {left right} net [list $left $right] {
         set xs [x_of $name $side]
         set ys [set ${strips}_track($net)]
-        vwire metal1 $xs [y_of $name $side] $ys 0.26
+        # Stop the stub at the strip's centre, short of a small device's gate pad
+        set yd [y_of $name $side]
+        rect metal1 [expr {$xs - 0.13}] [expr {$ys - 0.13}] [expr {$xs + 0.13}] $yd
         stack 1 3 $xs $ys
         reach $strips $net $xs
     }
