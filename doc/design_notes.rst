@@ -208,3 +208,23 @@ Three causes were found, each by extracting the layout without one part:
 The same extraction now gives GP 40 fF (VSS 18, BP 8, GN 7), GN 34 fF, OP 14.5 fF and ON
 12 fF (6 fF of each to TAIL). About 25 fF of GP's and 20 fF of GN's come from the capacitor
 array, most of it between the plates and their buses and the dummy ring.
+
+Alpha and gain on the extracted wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The extracted core without the latch was simulated with the schematic latch attached inside
+it (scratch configuration, ``signoff sim`` of the offset bench at typical without mismatch,
+and of the decision bench at slow). Against the flat schematic without wire estimates
+(``signoff sim signoff/droop.toml offset --corner tt``, alpha 0.726 to 0.734, gain 4.1 to
+4.4), the extracted wiring lowers alpha to 0.589 and the preamp's gain to 3.48. Removing all
+wiring capacitors from the same netlist gives back alpha 0.735 and gain 4.26, so the devices
+match and the loss is the wiring's. The capacitors on GP and GN alone give alpha 0.650, the
+rest (bottom plates, outputs) 0.699. GP's load counts its 7 fF to GN twice and its 2.3 fF to
+ON about (1 + A) times, so 40 fF of wiring acts as about 60 fF. The decision time at slow
+moves from 1.88 ns (schematic) to 1.92 ns.
+
+Magic gives each transistor whose source and drain are one net (the sampler's and feedback
+switches' charge dummies, the MOS decaps) a source area equal to that net's whole Metal1
+area: 8.3 pm2 and 69 um of perimeter on GP and GN, 10.3 pm2 on BP and BN. With those four
+dummies given their drawn areas instead, alpha is 0.612 and the gain 3.56. This is Magic's
+extraction, which the sign-off simulates; the drawing cannot avoid it while the schematic
+keeps those dummies.
