@@ -222,9 +222,10 @@ rest (bottom plates, outputs) 0.699. GP's load counts its 7 fF to GN twice and i
 ON about (1 + A) times, so 40 fF of wiring acts as about 60 fF. The decision time at slow
 moves from 1.88 ns (schematic) to 1.92 ns.
 
-Magic gives each transistor whose source and drain are one net (the sampler's and feedback
-switches' charge dummies, the MOS decaps) a source area equal to that net's whole Metal1
-area: 8.3 pm2 and 69 um of perimeter on GP and GN, 10.3 pm2 on BP and BN. With those four
-dummies given their drawn areas instead, alpha is 0.612 and the gain 3.56. This is Magic's
-extraction, which the sign-off simulates; the drawing cannot avoid it while the schematic
-keeps those dummies.
+Magic gives one transistor on each net whose source and drain are that net (the sampler's
+and feedback switches' charge dummies, the MOS decaps) a source area equal to the net's whole
+Metal1 area, and the others none: 8.3 pm2 and 69 um of perimeter on GP and GN, 10.3 pm2 on BP
+and BN. With those dummies given their drawn areas instead, alpha is 0.612 and the gain 3.56.
+This is Magic's extraction, which the sign-off simulates, and the drawing cannot avoid it while
+the schematic keeps those dummies. The switch strip now crosses its gap on Metal2, which
+halves that Metal1 area (4.7 pm2 on GP and GN, 4.9 pm2 on BP and BN).

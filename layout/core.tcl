@@ -207,7 +207,7 @@ vwire metal4 $x_bn $y_lower $y_exit
 # ---------------------------------------------------------------------------
 # Switch strip below the array: transmission-gate columns, PMOS row on top
 # (gate pads up), NMOS row below (gate pads down); each column's two strips
-# run straight through the gap on Metal1 and meet their nets on Metal3 tracks
+# run straight through the gap and meet their nets on Metal3 tracks
 set strip_pitch 1.6
 set y0 [expr {$array_bottom - 17.3}]
 set yPb [expr {$y0 + 3.4}]
@@ -269,11 +269,14 @@ foreach column $columns {
         via 1 $x [expr {$y0 - 1.18}]
     }
 
-    # Strips through the gap on Metal1, each to its net's track
+    # Strips through the gap on Metal2, from a via at each strip's inner end,
+    # each to its net's track
     foreach side {left right} net [list $left $right] {
         set xs [x_of $pname $side]
-        vwire metal1 $xs [y_of $nname $side] [y_of $pname $side] 0.26
-        stack 1 3 $xs $gap_track($net)
+        via 1 $xs [expr {$yPb + 0.2}]
+        via 1 $xs [expr {$y0 - 0.2}]
+        vwire metal2 $xs [expr {$y0 - 0.2}] [expr {$yPb + 0.2}]
+        via 2 $xs $gap_track($net)
         reach gap $net $xs
     }
 
