@@ -349,3 +349,24 @@ decision: decision_ns                 not run     1.878       not run
 Without the limit the same tree gave 1.882 ns at slow in the decision bench. The drawn core
 does not hold the two devices yet, so its LVS will differ from the schematic until they are
 drawn beside the clamp.
+
+Alpha and gain on the extracted wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The extracted core without the latch was simulated with the schematic latch attached inside
+it (scratch configuration, ``signoff sim`` of the offset bench at typical without mismatch,
+and of the decision bench at slow). Against the flat schematic without wire estimates
+(``signoff sim signoff/droop.toml offset --corner tt``, alpha 0.726 to 0.734, gain 4.1 to
+4.4), the extracted wiring lowers alpha to 0.589 and the preamp's gain to 3.48. Removing all
+wiring capacitors from the same netlist gives back alpha 0.735 and gain 4.26, so the devices
+match and the loss is the wiring's. The capacitors on GP and GN alone give alpha 0.650, the
+rest (bottom plates, outputs) 0.699. GP's load counts its 7 fF to GN twice and its 2.3 fF to
+ON about (1 + A) times, so 40 fF of wiring acts as about 60 fF. The decision time at slow
+moves from 1.88 ns (schematic) to 1.92 ns.
+
+Magic gives one transistor on each net whose source and drain are that net (the sampler's
+and feedback switches' charge dummies, the MOS decaps) a source area equal to the net's whole
+Metal1 area, and the others none: 8.3 pm2 and 69 um of perimeter on GP and GN, 10.3 pm2 on BP
+and BN. With those dummies given their drawn areas instead, alpha is 0.612 and the gain 3.56.
+This is Magic's extraction, which the sign-off simulates, and the drawing cannot avoid it while
+the schematic keeps those dummies. The switch strip now crosses its gap on Metal2, which
+halves that Metal1 area (4.7 pm2 on GP and GN, 4.9 pm2 on BP and BN).
