@@ -99,15 +99,25 @@ foreach mode dm cm
   echo "{$mode}_dc_gain_db = $&dc_db"
   echo "{$mode}_peak_gain_db = $&peak_db"
   let {$mode}_crossed = 0
+  let positive = 0
+  if dc_gain ge 1
+    if abs(dc_phase) gt 90
+      let positive = 1
+    end
+  end
   if peak lt 1
     echo "loop: the $mode loop gain peaks at $&peak_db dB, so it has no crossover and no phase margin"
-  else
-    if dc_gain ge 1
-      if abs(dc_phase) gt 90
-        echo "loop: error, the $mode loop gain starts at $&dc_phase degrees, so it is not negative feedback"
-        quit 1
-      end
-    end
+  end
+
+  * Print a loop that is positive feedback at DC with no margin, which fails its row
+  if positive eq 1
+    echo "loop: the $mode loop gain starts at $&dc_phase degrees with a gain above 1, so it is positive feedback"
+    let {$mode}_crossed = 1
+    let {$mode}_margin = 0
+    let {$mode}_unity = 0
+    echo "{$mode}_phase_margin_deg = 0"
+  end
+  if peak ge 1 and positive eq 0
     if top_gain ge 1
       echo "loop: error, the $mode loop gain is still $&top_gain at 100 GHz"
       quit 1
@@ -165,7 +175,9 @@ echo "phase_margin_deg = $&phase_margin"
 * Print the differential time constant of the loop alone. The plates settle slower,
 * because CP charges through its switch and source resistance, and a VSIG step is half
 * common mode, which the loop hardly speeds up.
-let settle = 1e9 / (2 * pi * dm_unity)
-echo "loop_settle_ns_dm = $&settle"
+if dm_unity gt 0
+  let settle = 1e9 / (2 * pi * dm_unity)
+  echo "loop_settle_ns_dm = $&settle"
+end
 .endc
 .end
