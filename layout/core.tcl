@@ -234,8 +234,8 @@ set columns {
 foreach {net k} {VTH 0 VSIG 1 BP 2 BN 2 GP 3 GN 3 ON 4 OP 4 VFIX 5} {
     set gap_track($net) [expr {$y0 + 0.45 + 0.5 * $k}]
 }
-foreach {net k} {RST 0 RSTB 1 AZA 2 AZAB 3 CMP 4 CMPB 5 FB 6 FBB 7 FIXB 8} {
-    set top_track($net) [expr {$yPb + 9.8 - 0.5 * $k}]
+foreach {net k} {AZA 0 AZAB 1 CMP 2 CMPB 3 FB 4 FBB 5 FIXB 6} {
+    set top_track($net) [expr {$yPb + 8.8 - 0.5 * $k}]
 }
 foreach {net k} {AZA 0 AZAB 1 CMP 2 CMPB 3 FB 4 FBB 5 FIX 6} {
     set bottom_track($net) [expr {$y0 - 2.2 - 0.5 * $k}]
@@ -321,7 +321,7 @@ proc draw_tracks {table} {
 # the NMOS ones, and each inverter's gates share one Metal2 line
 set yNd [expr {$y0 + 0.3}]
 set yPd [expr {$yNd + 2.4}]
-set drivers_left 2.0
+set drivers_left 8.9
 set driver_pitch 6.9
 set vss_rail_drivers [expr {$yNd - 1.6}]
 set vddd_rail [expr {$yPd + 2.6}]
@@ -365,7 +365,7 @@ proc gate_down_nmos {name x width} {
     }
 }
 
-set phases {FB FIX AZA CMP RST}
+set phases {FB FIX AZA CMP}
 set index 0
 foreach phase $phases {
     set x1 [expr {$drivers_left + $index * $driver_pitch}]
@@ -418,17 +418,16 @@ foreach phase $phases {
     set output(${phase}B) [expr {$x4 + 0.75}]
     incr index
 }
-set drivers_right [expr {$drivers_left + 4 * $driver_pitch + 6.0}]
+set drivers_right [expr {$drivers_left + 3 * $driver_pitch + 6.0}]
 tap_strip p [expr {$drivers_left - 0.8}] $drivers_right $vss_rail_drivers
 tap_strip n [expr {$drivers_left - 0.8}] $drivers_right $vddd_rail
 rect nwell [expr {$drivers_left - 1.1}] [expr {$yPd - 0.31}] [expr {$drivers_right + 0.3}] [expr {$vddd_rail + 0.42}]
 
-# Risers from the drivers to the strip's phase tracks; RST and RSTB pass
-# over the strip to the latch
-reach top RST [expr {$strip_right + 3.0}]
-reach top RSTB [expr {$strip_right + 3.0}]
+# Risers from the drivers to the strip's phase tracks; CMP also runs on
+# past the loads, where the latch takes it
+reach bottom CMP [expr {$strip_right + 6.6}]
 set y_out [expr {$yNd + 1.2}]
-foreach net {FB FBB FIX FIXB AZA AZAB CMP CMPB RST RSTB} {
+foreach net {FB FBB FIX FIXB AZA AZAB CMP CMPB} {
     set x $output($net)
     via 3 $x $y_out
     set ends [list $y_out]
