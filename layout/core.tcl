@@ -538,6 +538,45 @@ set pair_left [expr {$x_mid - 5.5 * $pair_pitch - 0.8}]
 set pair_right [expr {$x_mid + 6.5 * $pair_pitch + 0.8}]
 tap_strip p $pair_left $pair_right [expr {$y_pair + 0.9}]
 
+# Gate limit beside the clamps, mirrored about the pair's centre so that GP
+# and GN get the same wiring. Each PMOS has its middle strip on its own gate
+# node and its outer strips on VSS, its gate pads down to VFIX, and a well
+# tap of its own below the pads, taken outward to VDDA
+proc limit {name x ytop node outward} {
+    global c1_track c2_track
+    set oy [expr {$ytop - 2.095}]
+    device $name sg13_lv_pmos $x $oy w 4 l 0.13 nf 2 guard 0 topc 0 botc 1 viasrc 0 viadrn 0
+
+    # Strips up to the gate node and VSS tracks
+    foreach dx {-0.51 0 0.51} {
+        set xs [expr {$x + $dx}]
+        if {$dx == 0} {set net $node} else {set net VSS}
+        via 1 $xs [expr {$oy + 1.88}]
+        vwire metal2 $xs [expr {$oy + 1.88}] $c1_track($net)
+        via 2 $xs $c1_track($net)
+        reach c1 $net $xs
+    }
+
+    # The generator leaves one gate pad per finger, 0.08 um apart; join them
+    rect metal1 [expr {$x - 0.47}] [expr {$oy - 2.23}] [expr {$x + 0.47}] [expr {$oy - 2.02}]
+    rect metal2 [expr {$x - 0.355}] [expr {$oy - 2.27}] [expr {$x + 0.355}] [expr {$oy - 1.98}]
+    vwire metal2 $x [expr {$oy - 2.1}] $c2_track(VFIX)
+    via 2 $x $c2_track(VFIX)
+    reach c2 VFIX $x
+
+    # Well tap
+    set y_tap [expr {$ytop - 5.0}]
+    tap_strip n [expr {$x - 0.6}] [expr {$x + 0.6}] $y_tap
+    rect nwell [expr {$x - 0.97}] [expr {$y_tap - 0.42}] [expr {$x + 0.97}] $oy
+    set xv [expr {$x + 0.5 * $outward}]
+    via 1 $xv $y_tap
+    vwire metal2 $xv $y_tap $c2_track(VDDA)
+    via 2 $xv $c2_track(VDDA)
+    reach c2 VDDA $xv
+}
+limit gM1 [expr {$x_mid - 10.9}] $y_pair GP -1
+limit gM2 [expr {$x_mid + 10.9}] $y_pair GN 1
+
 # Mirror: bias diode, tail units, replica tail and MOS decaps, all 2/1 um
 # units sharing one gate line VBN
 set mirror_pitch 2.0
