@@ -209,6 +209,23 @@ The same extraction now gives GP 40 fF (VSS 18, BP 8, GN 7), GN 34 fF, OP 14.5 f
 12 fF (6 fF of each to TAIL). About 25 fF of GP's and 20 fF of GN's come from the capacitor
 array, most of it between the plates and their buses and the dummy ring.
 
+Gate pads of a two-finger device
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The kit's generator gives a two-finger PMOS with its gate contacts on one side a pad per
+finger, with the pads 0.08 um apart on Metal1 and 0.11 um apart on Metal2. Each gate limit
+device drawn that way failed Magic's own check (10 errors for the two) and the kit's rules
+M1.b, M2.b and M2.d (``signoff run signoff/core.toml --only drc``). ``layout/core.tcl`` now
+joins the two pads on both metals.
+
+Gate limit in the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The two gate limit devices sit left and right of the pair row, 10.9 um from its centre, each in
+a well of its own with a tap below its gate pads. The middle strip of each device is its gate
+node, so GP and GN each carry one strip that both fingers share, and the outer strips are on VSS. The wiring
+adds 3.2 fF to GP (40.6 to 43.8 fF) and 3.1 fF to GN (34.5 to 37.6 fF), almost all of it to
+VSS, and 3.7 fF to VFIX (``signoff extract`` on a scratch configuration of the core without
+the latch, with and without the two devices).
+
 Gates' common level
 -------------------
 In auto-zero the gates' common level reaches the preamp only through the FB switches and the
@@ -347,8 +364,7 @@ decision: decision_ns                 not run     1.878       not run
 ====================================  ==========  ==========  ==========
 
 Without the limit the same tree gave 1.882 ns at slow in the decision bench. The drawn core
-does not hold the two devices yet, so its LVS will differ from the schematic until they are
-drawn beside the clamp.
+holds both devices beside the clamp (see "Gate limit in the drawn core").
 
 Alpha and gain on the extracted wiring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
