@@ -221,10 +221,10 @@ Gate limit in the drawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The two gate limit devices sit left and right of the pair row, 10.9 um from its centre, each in
 a well of its own with a tap below its gate pads. The middle strip of each device is its gate
-node, so GP and GN each carry one strip that both fingers share, and the outer strips are on VSS. The wiring
-adds 3.2 fF to GP (40.6 to 43.8 fF) and 3.1 fF to GN (34.5 to 37.6 fF), almost all of it to
-VSS, and 3.7 fF to VFIX (``signoff extract`` on a scratch configuration of the core without
-the latch, with and without the two devices).
+node, so GP and GN each carry one strip that both fingers share, and the outer strips are on
+VSS. The wiring adds 3.2 fF to GP (40.6 to 43.8 fF) and 3.1 fF to GN (34.5 to 37.6 fF), almost
+all of it to VSS, and 3.7 fF to VFIX (``signoff extract`` on a scratch configuration of the
+core without the latch, with and without the two devices).
 
 Gates' common level
 -------------------
