@@ -234,8 +234,8 @@ set columns {
 foreach {net k} {VTH 0 VSIG 1 BP 2 BN 2 GP 3 GN 3 ON 4 OP 4 VFIX 5} {
     set gap_track($net) [expr {$y0 + 0.45 + 0.5 * $k}]
 }
-foreach {net k} {RST 0 RSTB 1 AZA 2 AZAB 3 CMP 4 CMPB 5 FB 6 FBB 7 FIXB 8} {
-    set top_track($net) [expr {$yPb + 9.8 - 0.5 * $k}]
+foreach {net k} {AZA 0 AZAB 1 CMP 2 CMPB 3 FB 4 FBB 5 FIXB 6} {
+    set top_track($net) [expr {$yPb + 8.8 - 0.5 * $k}]
 }
 foreach {net k} {AZA 0 AZAB 1 CMP 2 CMPB 3 FB 4 FBB 5 FIX 6} {
     set bottom_track($net) [expr {$y0 - 2.2 - 0.5 * $k}]
@@ -321,7 +321,7 @@ proc draw_tracks {table} {
 # the NMOS ones, and each inverter's gates share one Metal2 line
 set yNd [expr {$y0 + 0.3}]
 set yPd [expr {$yNd + 2.4}]
-set drivers_left 2.0
+set drivers_left 8.9
 set driver_pitch 6.9
 set vss_rail_drivers [expr {$yNd - 1.6}]
 set vddd_rail [expr {$yPd + 2.6}]
@@ -365,7 +365,7 @@ proc gate_down_nmos {name x width} {
     }
 }
 
-set phases {FB FIX AZA CMP RST}
+set phases {FB FIX AZA CMP}
 set index 0
 foreach phase $phases {
     set x1 [expr {$drivers_left + $index * $driver_pitch}]
@@ -418,17 +418,16 @@ foreach phase $phases {
     set output(${phase}B) [expr {$x4 + 0.75}]
     incr index
 }
-set drivers_right [expr {$drivers_left + 4 * $driver_pitch + 6.0}]
+set drivers_right [expr {$drivers_left + 3 * $driver_pitch + 6.0}]
 tap_strip p [expr {$drivers_left - 0.8}] $drivers_right $vss_rail_drivers
 tap_strip n [expr {$drivers_left - 0.8}] $drivers_right $vddd_rail
 rect nwell [expr {$drivers_left - 1.1}] [expr {$yPd - 0.31}] [expr {$drivers_right + 0.3}] [expr {$vddd_rail + 0.42}]
 
-# Risers from the drivers to the strip's phase tracks; RST and RSTB pass
-# over the strip to the latch
-reach top RST [expr {$strip_right + 3.0}]
-reach top RSTB [expr {$strip_right + 3.0}]
+# Risers from the drivers to the strip's phase tracks; CMP also runs on
+# past the loads, where the latch takes it
+reach bottom CMP [expr {$strip_right + 6.6}]
 set y_out [expr {$yNd + 1.2}]
-foreach net {FB FBB FIX FIXB AZA AZAB CMP CMPB RST RSTB} {
+foreach net {FB FBB FIX FIXB AZA AZAB CMP CMPB} {
     set x $output($net)
     via 3 $x $y_out
     set ends [list $y_out]
@@ -538,6 +537,45 @@ foreach device $pair {
 set pair_left [expr {$x_mid - 5.5 * $pair_pitch - 0.8}]
 set pair_right [expr {$x_mid + 6.5 * $pair_pitch + 0.8}]
 tap_strip p $pair_left $pair_right [expr {$y_pair + 0.9}]
+
+# Gate limit beside the clamps, mirrored about the pair's centre so that GP
+# and GN get the same wiring. Each PMOS has its middle strip on its own gate
+# node and its outer strips on VSS, its gate pads down to VFIX, and a well
+# tap of its own below the pads, taken outward to VDDA
+proc limit {name x ytop node outward} {
+    global c1_track c2_track
+    set oy [expr {$ytop - 2.095}]
+    device $name sg13_lv_pmos $x $oy w 4 l 0.13 nf 2 guard 0 topc 0 botc 1 viasrc 0 viadrn 0
+
+    # Strips up to the gate node and VSS tracks
+    foreach dx {-0.51 0 0.51} {
+        set xs [expr {$x + $dx}]
+        if {$dx == 0} {set net $node} else {set net VSS}
+        via 1 $xs [expr {$oy + 1.88}]
+        vwire metal2 $xs [expr {$oy + 1.88}] $c1_track($net)
+        via 2 $xs $c1_track($net)
+        reach c1 $net $xs
+    }
+
+    # The generator leaves one gate pad per finger, 0.08 um apart; join them
+    rect metal1 [expr {$x - 0.47}] [expr {$oy - 2.23}] [expr {$x + 0.47}] [expr {$oy - 2.02}]
+    rect metal2 [expr {$x - 0.355}] [expr {$oy - 2.27}] [expr {$x + 0.355}] [expr {$oy - 1.98}]
+    vwire metal2 $x [expr {$oy - 2.1}] $c2_track(VFIX)
+    via 2 $x $c2_track(VFIX)
+    reach c2 VFIX $x
+
+    # Well tap
+    set y_tap [expr {$ytop - 5.0}]
+    tap_strip n [expr {$x - 0.6}] [expr {$x + 0.6}] $y_tap
+    rect nwell [expr {$x - 0.97}] [expr {$y_tap - 0.42}] [expr {$x + 0.97}] $oy
+    set xv [expr {$x + 0.5 * $outward}]
+    via 1 $xv $y_tap
+    vwire metal2 $xv $y_tap $c2_track(VDDA)
+    via 2 $xv $c2_track(VDDA)
+    reach c2 VDDA $xv
+}
+limit gM1 [expr {$x_mid - 10.9}] $y_pair GP -1
+limit gM2 [expr {$x_mid + 10.9}] $y_pair GN 1
 
 # Mirror: bias diode, tail units, replica tail and MOS decaps, all 2/1 um
 # units sharing one gate line VBN
