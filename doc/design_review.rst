@@ -147,9 +147,13 @@ findings are numbered on from the plan's review.
        VDDA + 0.34 V, the plates sit 0.32 mV off their sources when FB opens, and the raw
        offset reads 1.19 mV off.
      - serious
-     - A common-mode path for the gates that settles within FB, its loop shown stable.
-     - *own* rows ``gate_clamp``, ``settling`` and ``az_dis_raw``; the loop bench prints the
-       common-mode margin, which ``az_phase_margin`` judges with the differential one.
+     - The peak falls in compare, when the sampler swaps the plates, so a PMOS on each gate
+       (gate on VFIX, off at the auto-zero level) now limits it there. Three common-mode
+       paths for auto-zero were tried and none kept, so the settling residue and the raw
+       offset stay open (design notes, "Gates' common level").
+     - *own* rows ``gate_clamp`` (met), ``settling`` and ``az_dis_raw`` (open, in
+       ``signoff/pending`` with their best figures); the loop bench prints the common-mode
+       loop gain, which has no crossover.
    * - 15
      - VDDD at 1.08 V with VDDA at 1.32 V: the latch's reset switch, driven from VDDD, no
        longer equalizes X and Y, and the latch holds its decision through reset.
@@ -189,6 +193,98 @@ findings are numbered on from the plan's review.
        resolved to the 1 mV step, with no growth at low codes (see the design notes, "Trip
        points from decisions").
      - *own* row ``trip_corners`` at every corner.
+
+Review of the second step's plan
+--------------------------------
+The changes of the second step (the gates' gate limit and the common-mode attempts, the new
+latch and its local reset, the decision timing, the sequencer's reset) were given to one
+reviewer who had no part in them, with only the specification and the changed plan, as a
+paper review without simulation. The layout of the unchanged blocks (array, switch strip,
+preamp, drivers and bias) had been started before this review, and the latch and the gate
+limit were drawn after it. Its findings follow, with the severity that the reviewer gave and
+the project's answer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Answer
+     - Covered by
+   * - 20
+     - The first latch stage regenerates on its own offset before the strobe, and a weak
+       equalizer may not erase the last decision in reset, so DEC repeats itself.
+     - high
+     - Every decision of the decision bench follows a far one of the other sign, at 1 mV and
+       4 mV beyond the trip, and the offset bench takes each trip from decisions with every
+       device's mismatch, the latch's included.
+     - ``decision_time`` (which fails on a wrong or repeated decision), ``offset_sigma`` at
+       every corner, ``function`` at every corner.
+   * - 21
+     - The latch's offset (0.5/0.13 um cross NMOS) is not budgeted, and XB and YB may both fall
+       at ENABLE, leaving a runt pulse on DEC.
+     - high
+     - The offset bench draws every device's mismatch, so the latch's share is in the offset
+       sigma. A runt on DEC near the trip point has no bench of its own yet.
+     - ``offset_sigma``; the runt case is not covered.
+   * - 22
+     - Decision time: 1.81 ns on the schematic without wire loads, over the 1.75 ns target,
+       leaves little for the drawn core's wiring.
+     - high
+     - Not mended: 1.833 ns with the schematic's wire estimates at slow. The drawn core's
+       figure is judged directly (see the design notes, "Decision time at the slow corner").
+     - ``decision_time`` on the extracted core in both configurations.
+   * - 23
+     - The latch's tail may lack headroom at VDDA 1.08 V with OP and ON near 0.72 V.
+     - high
+     - The decision and offset benches run at slow (1.08 V, 0 C, worst-case passives) and at
+       the crossings, where the tail's current is what they see.
+     - ``decision_time``, ``offset_sigma`` at slow; ``make crossings``.
+   * - 24
+     - The latch's reset kicks OP and ON while FB stores the offset, so the stored offset
+       could carry the sign of the last decision (hysteresis).
+     - medium
+     - The trips bench takes each trip on a rising staircase of decisions only. A trip
+       approached from both sides has no bench yet.
+     - Not covered.
+   * - 25
+     - The strobe comes from RST on VDDD and CMP through the drivers, so its spacing moves
+       with the supplies and the duty cycle; VDDD could droop with the monitored rail.
+     - medium
+     - VDDD is the logic supply, specified from 1.08 V to 1.32 V like VDDA, not the monitored
+       rail. Both the strobe and CMP come from the sequencer on VDDD. The decision bench runs
+       with a 45% clock, and the crossings part the two supplies.
+     - ``decision_time``; ``decision`` and ``latch_supplies`` in ``make crossings``.
+   * - 26
+     - The gate limit's onset moves with the corner; it may conduct in compare on a healthy
+       rail at fast, and a clamped gate puts about 1.5 V across a 0.13 um device.
+     - medium
+     - The limit is off with V_SG near 0 at the auto-zero level and near the trip point, so
+       the trips and offset benches see its leakage; the gates' peak is measured at every
+       corner. The stress across the device has no check.
+     - ``gate_clamp``, ``trip_corners``, ``offset_sigma`` at every corner; stress not covered.
+   * - 27
+     - DEC read by two gates could count one decision twice.
+     - medium
+     - Not a fault of this design: both gates feed registers on the same edge that captures
+       DEC, and FLAG is built from registered decisions only.
+     - ``flag_false``, ``flag_latency``; the sequencer's testbench.
+   * - 28
+     - An unsynchronized reset release could overlap phases, and a mode change could leave a
+       stale decision that raises a false flag.
+     - medium
+     - The mode registers reset asynchronously (finding 18); a mode change clears the filter
+       and blanks the next decision, unless it only raises CODE.
+     - ``flag_false`` with a code change, ``startup_false``; the sequencer's testbench.
+   * - 29
+     - The gates' common-mode settling in FB stays open; a low-impedance preset of the gates
+       to VFIX early in FB could settle it where a resistor could not.
+     - medium
+     - Agreed. The settling and raw-offset rows stay open with their best figures; the preset
+       early in FB is the next attempt.
+     - *own* rows ``settling`` and ``az_dis_raw`` in ``signoff/pending``.
 
 Status
 ------
