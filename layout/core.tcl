@@ -602,6 +602,312 @@ riser [expr {$x_mid + 8.4}] RTAIL {c2 c3}
 riser [expr {$x_mid - 9.5}] IBIAS {c2 c3}
 
 # ---------------------------------------------------------------------------
+# Latch, right of the preamp rows: five rows mirrored about x_latch, with
+# PMOS rows A and C (gate pads down, strips up) and NMOS rows B, D and E.
+# Rows A and B share the gate channel between them, as do C and D.
+
+# Devices: kind, width, length, fingers, gate, drain, source
+set latch_devices {
+    M1  pmos 3    0.13 1  RST      RELEASE  VDDA
+    M2  nmos 1.5  0.13 1  RST      RELEASE  VSS
+    M3  pmos 1    0.13 1  RELEASE  RESET    VDDA
+    M4  nmos 2    0.13 1  RELEASE  RESET    VSS
+    M5  pmos 1    0.13 1  RESET    RESET_B  VDDA
+    M6  nmos 0.5  0.13 1  RESET    RESET_B  VSS
+    M7  pmos 2    0.13 1  RELEASE  SENSE_B  VDDA
+    M8  nmos 4    0.13 1  RELEASE  SENSE_B  VSS
+    M9  pmos 3    0.13 1  RST      ENABLE   VDDA
+    M10 nmos 1.5  0.13 1  RST      ENABLE   VSS
+    M11 nmos 2    1    1  VBN      TAIL     VSS
+    M12 nmos 3    0.13 1  CMP      TAIL     COMPARE
+    M13 nmos 12   1    6  VBN      COMPARE  VSS
+    M14 nmos 6    0.5  2  OP       X        TAIL
+    M15 nmos 6    0.5  2  ON       Y        TAIL
+    M16 pmos 3    0.13 2  Y        X        VDDA
+    M17 pmos 3    0.13 2  X        Y        VDDA
+    M18 nmos 0.5  0.13 1  Y        X        TAIL
+    M19 nmos 0.5  0.13 1  X        Y        TAIL
+    M20 nmos 2.2  0.13 1  RESET    X        Y
+    M21 pmos 1    0.13 1  RESET_B  Y        X
+    M22 nmos 6    0.13 1  ENABLE   TAIL     BOOST1
+    M23 nmos 6    0.13 1  XB       BOOST1   BOOST2
+    M24 nmos 6    0.13 1  YB       BOOST2   BOOST3
+    M25 nmos 22   1    11 VBN      BOOST3   VSS
+    M26 pmos 8    0.13 1  SENSE_B  HEAD     VDDA
+    M27 pmos 6    0.13 1  X        SX       HEAD
+    M28 pmos 6    0.13 1  Y        SY       HEAD
+    M29 nmos 1    0.13 1  SY       SX       VSS
+    M30 nmos 1    0.13 1  SX       SY       VSS
+    M31 nmos 0.5  0.13 1  RESET    SX       SY
+    M32 pmos 1    0.13 1  SY       XB       VDDA
+    M33 nmos 2    0.13 1  SY       XB       FOOT
+    M34 pmos 1    0.13 1  SX       YB       VDDA
+    M35 nmos 2    0.13 1  SX       YB       FOOT
+    M36 nmos 4    0.13 1  ENABLE   FOOT     VSS
+    M37 nmos 0.5  0.13 1  VDDA     SX       SXD
+    M38 pmos 1    0.13 1  VSS      SXD      SX
+    M39 nmos 0.5  0.13 1  VDDA     SY       SYD
+    M40 pmos 1    0.13 1  VSS      SYD      SY
+    M41 pmos 3    0.13 1  XB       DEC      VDDA
+    M42 nmos 1.5  0.13 1  SXD      DEC      VSS
+    M43 pmos 3    0.13 1  YB       DECB     VDDA
+    M44 nmos 1.5  0.13 1  SYD      DECB     VSS
+    M45 pmos 0.3  0.26 1  DECB     DEC      VDDA
+    M46 nmos 0.3  0.26 1  DECB     DEC      VSS
+    M47 pmos 0.3  0.26 1  DEC      DECB     VDDA
+    M48 nmos 0.3  0.26 1  DEC      DECB     VSS
+    MD  nmos 3    0.5  1  VSS      VSS      VSS
+}
+foreach {name kind width length fingers gate drain source} $latch_devices {
+    set latch($name) [list $kind $width $length $fingers $gate $drain $source]
+}
+
+# Rows: one entry per finger, its offset from the axis and which terminal
+# takes its left strip (d or s); MD is the input pair's dummy
+set x_latch 82.0
+set row_a {
+    M41 -4.2 s   M45 -3.0 d   M32 -1.8 d   M38 -0.6 d
+    M40  0.6 s   M34  1.8 s   M47  3.0 s   M43  4.2 d
+    M1   5.4 s   M9   6.6 d   M3   7.8 s   M7   9.0 d   M5  10.2 s
+}
+set row_b {
+    M36 -7.2 s   M42 -6.0 s   M46 -4.8 d   M33 -3.6 s   M37 -2.4 s
+    M29 -1.2 d   M31  0.0 d   M30  1.2 s   M39  2.4 d   M35  3.6 d
+    M48  4.8 s   M44  6.0 d
+    M2   7.2 s   M10  8.4 d   M4   9.6 s   M8  10.8 d   M6  12.0 s
+}
+set row_c {
+    M26 -4.8 s   M16 -3.6 s   M16 -2.4 d   M27 -1.2 s   M21  0.0 s
+    M28  1.2 d   M17  2.4 s   M17  3.6 d
+}
+set row_d {
+    M12 -7.2 s   M18 -5.75 s  MD -4.35 d   M14 -2.85 d  M15 -1.35 s
+    M20  0.0 d   M15  1.35 d  M14  2.85 s  MD  4.35 d   M19  5.75 d
+    M22  7.15 d  M23  8.35 d  M24  9.55 d
+}
+set row_e {}
+set index 0
+foreach name {M25 M25 M25 M25 M25 M13 M13 M13 M11 M13 M13 M13 M25 M25 M25 M25 M25 M25} {
+    lappend row_e $name [expr {-1.0 + 1.9 * ($index - 8.5)}] d
+    incr index
+}
+
+# Tallest device of a row
+proc row_height {row} {
+    global latch
+    set height 0
+    foreach {name offset side} $row {
+        lassign $latch($name) kind width length fingers
+        set height [expr {max($height, double($width) / $fingers)}]
+    }
+    return $height
+}
+
+# Channel tracks from a start line, one step per group; the nets of a group
+# share a track because their spans lie apart
+proc track_list {table start step groups} {
+    global ${table}_track
+    set y $start
+    foreach group $groups {
+        foreach net $group {
+            set ${table}_track($net) $y
+        }
+        set y [expr {$y + $step}]
+    }
+    return [expr {$y - $step}]
+}
+
+# Heights from the top down, each channel sized by its own tracks
+set ntap_a 43.0
+set top_a [track_list l0 [expr {$ntap_a - 0.8}] -0.5 {
+    {SX SY} {SXD SYD ENABLE RESET_B} {XB YB RELEASE SENSE_B} {DEC DECB RESET}
+}]
+set y_row_a [expr {$top_a - 0.7 - [row_height $row_a]}]
+set bottom [track_list l1 [expr {$y_row_a - 1.3}] -0.5 {
+    {XB YB RST} {VSS RELEASE} VDDA RESET DEC DECB SX SY {SXD SYD} ENABLE
+}]
+set y_row_b [expr {$bottom - 1.3}]
+set bottom [track_list l2b [expr {$y_row_b - [row_height $row_b] - 0.7}] -0.5 {
+    FOOT {DEC SX SY DECB} {XB SXD SYD YB RELEASE RESET} {ENABLE SENSE_B RESET_B}
+}]
+set ptap_b [expr {$bottom - 0.8}]
+set ntap_c [expr {$ptap_b - 1.4}]
+set y_row_c [expr {$ntap_c - 0.8 - 0.5 * 2 - 0.7 - [row_height $row_c]}]
+track_list l2c [expr {$y_row_c + [row_height $row_c] + 0.7}] 0.5 {{X Y} {SX SY} HEAD}
+
+# Shared gate channel of rows C and D: C's own nets on top, X and Y in the
+# middle, D's own nets below, so no gate line from one row crosses another
+# net's line from the other row
+set bottom [track_list l3 [expr {$y_row_c - 1.3}] -0.5 {
+    SENSE_B RESET_B Y X XB YB {CMP RESET} ON OP {VSS ENABLE}
+}]
+set y_row_d [expr {$bottom - 1.3}]
+
+# TAIL runs between X and Y
+set bottom [track_list l4d [expr {$y_row_d - [row_height $row_d] - 0.7}] -0.5 {
+    X TAIL Y {COMPARE BOOST1 BOOST2 BOOST3}
+}]
+set ptap_d [expr {$bottom - 0.8}]
+set y_row_e [expr {$ptap_d - 0.8 - 0.5 * 2 - 0.7 - [row_height $row_e]}]
+track_list l4e [expr {$y_row_e + [row_height $row_e] + 0.7}] 0.5 {BOOST3 COMPARE TAIL}
+set l5_track(VBN) [expr {$y_row_e - 1.3}]
+
+# One latch device finger: gate pad toward its gate channel, strips to their
+# tracks, supply strips straight to the row's tap
+proc latch_finger {name x edge orient side gates strips tap} {
+    global latch at ${gates}_track ${strips}_track
+    lassign $latch($name) kind width length fingers gate drain source
+    set width [expr {double($width) / $fingers}]
+    if {$side eq "d"} {set nets [list $drain $source]} else {set nets [list $source $drain]}
+    if {$kind eq "pmos"} {set supply VDDA} else {set supply VSS}
+    if {$width < 1} {set gatevia 0} else {set gatevia 100}
+    set instance ${name}_[format %.0f [expr {$x * 100}]]
+    if {$orient eq "up"} {
+        mos $instance sg13_lv_$kind $x [expr {$edge - $width / 2.0}] w $width l $length nf 1 guard 0 topc 1 botc 0 viagate $gatevia viasrc 0 viadrn 0
+        set dy 0.46
+    } else {
+        mos $instance sg13_lv_$kind $x [expr {$edge + $width / 2.0}] w $width l $length nf 1 guard 0 topc 0 botc 1 viagate $gatevia viasrc 0 viadrn 0
+        set dy -0.46
+    }
+
+    # Gate line to its track
+    set xg [x_of $instance gate]
+    set yg [y_of $instance gate]
+    if {!$gatevia} {
+        rect metal1 [expr {$xg - 0.1}] [expr {min($yg, $yg + $dy)}] [expr {$xg + 0.1}] [expr {max($yg, $yg + $dy)}]
+        set yg [expr {$yg + $dy}]
+        via 1 $xg $yg
+    }
+    set yt [set ${gates}_track($gate)]
+    vwire metal2 $xg $yg $yt
+    via 2 $xg $yt
+    reach $gates $gate $xg
+
+    # Strips
+    foreach strip {left right} net $nets {
+        set xs [x_of $instance $strip]
+        set ys [y_of $instance $strip]
+        if {$net eq $supply} {
+            set yt $tap
+        } else {
+            set yt [set ${strips}_track($net)]
+        }
+        rect metal1 [expr {$xs - 0.13}] [expr {min($ys, $yt)}] [expr {$xs + 0.13}] [expr {max($ys, $yt)}]
+        if {$net ne $supply} {
+            stack 1 3 $xs $yt
+            reach $strips $net $xs
+        }
+    }
+}
+
+proc latch_row {row edge orient gates strips tap} {
+    global x_latch
+    foreach {name offset side} $row {
+        latch_finger $name [expr {$x_latch + $offset}] $edge $orient $side $gates $strips $tap
+    }
+}
+
+latch_row $row_a $y_row_a down l1 l0 $ntap_a
+latch_row $row_b $y_row_b up l1 l2b $ptap_b
+latch_row $row_c $y_row_c down l3 l2c $ntap_c
+latch_row $row_d $y_row_d up l3 l4d $ptap_d
+latch_row $row_e $y_row_e down l5 l4e $ptap_d
+
+# Taps and wells
+set latch_left [expr {$x_latch - 8.0}]
+set latch_right [expr {$x_latch + 13.0}]
+tap_strip n [expr {$x_latch - 5.0}] [expr {$x_latch + 11.0}] $ntap_a
+tap_strip p $latch_left $latch_right $ptap_b
+tap_strip n [expr {$x_latch - 5.6}] [expr {$x_latch + 4.4}] $ntap_c
+tap_strip p [expr {$x_latch - 17.8}] [expr {$x_latch + 16.2}] $ptap_d
+rect nwell [expr {$x_latch - 5.3}] [expr {$y_row_a - 0.31}] [expr {$x_latch + 11.3}] [expr {$ntap_a + 0.42}]
+rect nwell [expr {$x_latch - 5.9}] [expr {$y_row_c - 0.31}] [expr {$x_latch + 4.7}] [expr {$ntap_c + 0.42}]
+
+# Risers between the channels, X and Y mirrored
+foreach {net offset levels} {
+    DEC      -5.0 {l0 l1 l2b}
+    DECB      5.0 {l0 l1 l2b}
+    XB       -3.5 {l0 l1 l2b l3}
+    YB        3.5 {l0 l1 l2b l3}
+    SXD      -2.5 {l0 l1 l2b}
+    SYD       2.5 {l0 l1 l2b}
+    SX       -0.7 {l0 l1 l2b l2c}
+    SY        0.7 {l0 l1 l2b l2c}
+    X        -2.0 {l2c l3 l4d}
+    Y         2.0 {l2c l3 l4d}
+    RELEASE   6.2 {l0 l1 l2b}
+    ENABLE    6.8 {l0 l1 l2b l3}
+    SENSE_B  10.0 {l0 l2b l3}
+    RESET    11.4 {l0 l1 l2b l3}
+    RESET_B  12.6 {l0 l2b l3}
+    TAIL      0.0 {l4d l4e}
+    COMPARE  -8.0 {l4d l4e}
+    BOOST3   10.3 {l4d l4e}
+} {
+    riser [expr {$x_latch + $offset}] $net $levels
+}
+
+# Mirror the spans of X and Y onto each other
+foreach table {l2c l3 l4d} {
+    foreach net {X Y} partner {Y X} {
+        lassign $span($table,$partner) low high
+        reach $table $net [expr {2 * $x_latch - $low}]
+        reach $table $net [expr {2 * $x_latch - $high}]
+    }
+}
+
+# Supplies: latch spines on Metal4 at the left edge
+set x_latch_vss [expr {$x_latch - 15.8}]
+set x_latch_vdda [expr {$x_latch - 15.2}]
+foreach {tap x1 x} [list $ptap_b $latch_left $x_latch_vss $ntap_a [expr {$x_latch - 5.0}] $x_latch_vdda \
+        $ntap_c [expr {$x_latch - 5.6}] $x_latch_vdda] {
+    rect metal1 [expr {$x - 0.2}] [expr {$tap - 0.13}] [expr {$x1 + 0.1}] [expr {$tap + 0.13}]
+    stack 1 4 $x $tap
+}
+stack 1 4 $x_latch_vss $ptap_d
+foreach {table net x} [list l1 VSS $x_latch_vss l3 VSS $x_latch_vss l1 VDDA $x_latch_vdda] {
+    via 3 $x [set ${table}_track($net)]
+    reach $table $net $x
+}
+vwire metal4 $x_latch_vss $ptap_d $l1_track(VSS)
+vwire metal4 $x_latch_vdda $ntap_c $ntap_a
+
+# Inputs from the preamp channel, the CMP track and the bias line
+set x_op [expr {$x_latch - 14.6}]
+set x_on [expr {$x_latch - 14.1}]
+set x_vbn [expr {$x_latch - 13.6}]
+set x_cmp [expr {$x_latch - 13.1}]
+foreach {net x from table y} [list OP $x_op c2 l3 $c2_track(OP) ON $x_on c2 l3 $c2_track(ON) \
+        VBN $x_vbn c2 l5 $c2_track(VBN) CMP $x_cmp bottom l3 $bottom_track(CMP)] {
+    via 3 $x $y
+    reach $from $net $x
+    set end [set ${table}_track($net)]
+    via 3 $x $end
+    reach $table $net $x
+    vwire metal4 $x $y $end
+}
+
+# Bring ON as far as OP
+reach l3 ON [lindex $span(l3,OP) 1]
+
+# Draw the latch's tracks as wide as the via pads, so that close vias of one
+# net leave no notch, and no shorter than the Metal3 minimum area
+foreach table {l0 l1 l2b l2c l3 l4d l4e l5} {
+    foreach key [array names span $table,*] {
+        set net [lindex [split $key ,] 1]
+        lassign $span($key) low high
+        if {$high - $low < 0.25} {
+            set middle [expr {($low + $high) / 2.0}]
+            set low [expr {$middle - 0.125}]
+            set high [expr {$middle + 0.125}]
+        }
+        hwire metal3 [set ${table}_track($net)] $low $high 0.29
+    }
+}
+set latch_rst [list [lindex $span(l1,RST) 1] $l1_track(RST)]
+set latch_dec [list [lindex $span(l0,DEC) 0] $l0_track(DEC)]
+
+# ---------------------------------------------------------------------------
 # Supplies: a VSS spine right of the rows, a VDDA spine left of them
 set x_vss [expr {$x_mid + 12.0}]
 set x_vdda [expr {$x_mid - 12.0}]
@@ -622,6 +928,14 @@ stack 1 4 $x_vdda $strip_ntap
 rect metal1 $x_vdda [expr {$strip_ntap - 0.13}] [expr {$strip_left - 0.3}] [expr {$strip_ntap + 0.13}]
 riser $x_vdda VDDA {c2}
 vwire metal4 $x_vdda $strip_ntap $c2_track(VDDA)
+
+# Latch spines: VSS on Metal3 from the VSS spine, VDDA from the strip's ntap line
+set y_latch_tie 15.0
+hwire metal3 $y_latch_tie $x_vss $x_latch_vss
+via 3 $x_vss $y_latch_tie
+via 3 $x_latch_vss $y_latch_tie
+stack 1 4 $x_latch_vdda $strip_ntap
+rect metal1 [expr {$strip_right + 0.5}] [expr {$strip_ntap - 0.13}] $x_latch_vdda [expr {$strip_ntap + 0.13}]
 
 # ---------------------------------------------------------------------------
 # rppd resistors (bar 0), tops in one row: the replica's 37 kOhm in four
@@ -708,9 +1022,11 @@ rect metal1 [expr {$strip_right + 0.5}] [expr {$strip_ntap - 0.13}] [expr {$x_mi
 pin VTH metal3 [lindex $span(gap,VTH) 0] $gap_track(VTH)
 pin VSIG metal3 [lindex $span(gap,VSIG) 0] $gap_track(VSIG)
 pin IBIAS metal4 [expr {$x_mid - 9.5}] [expr {($c2_track(IBIAS) + $c3_track(IBIAS)) / 2.0}]
-foreach phase $phases {
+foreach phase {FB FIX AZA CMP} {
     pin ${phase}_I metal1 {*}$input($phase)
 }
+pin RST_I metal3 {*}$latch_rst
+pin DEC metal3 {*}$latch_dec
 pin VDDA metal4 $x_vdda [expr {$y0 - 3.0}]
 pin VDDD metal1 [expr {$drivers_left + 1.0}] $vddd_rail
 pin VSS metal4 $x_vss [expr {$y0 - 3.0}]
