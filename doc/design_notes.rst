@@ -370,3 +370,40 @@ and BN. With those dummies given their drawn areas instead, alpha is 0.612 and t
 This is Magic's extraction, which the sign-off simulates, and the drawing cannot avoid it while
 the schematic keeps those dummies. The switch strip now crosses its gap on Metal2, which
 halves that Metal1 area (4.7 pm2 on GP and GN, 4.9 pm2 on BP and BN).
+
+Latch tracks between close vias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first drawing of the latch gave 52 errors in Magic's rule check. Where two vias of one
+net sat 0.2 to 0.4 um apart on a 0.2 um Metal3 track (a riser beside a strip, for example),
+the 0.29 um via pads left a notch narrower than the 0.21 um spacing (M3.b), and a track between
+two vias 0.15 um apart stayed under the Metal3 minimum area (M3.d). The latch's tracks are now
+drawn 0.29 um wide, as wide as the pads, on their 0.5 um pitch, and every track is at least
+0.25 um long between its end vias.
+
+Wiring on the latch
+~~~~~~~~~~~~~~~~~~~
+The first complete latch gives these wiring capacitances (Magic's extraction through
+``signoff extract``, on a scratch configuration of the core without the drivers' RST channel
+and without the gate limit, whose LVS matched). The schematic's estimates are in the second
+column.
+
+==========  ==========  ==========  ===================================
+Net         Extracted   Estimate    Largest parts
+==========  ==========  ==========  ===================================
+X           21.1 fF     4 fF        Y 4.9, VSS 4.0, TAIL 3.9, VDDA 3.7
+Y           19.3 fF     4 fF        X 4.9, TAIL 4.1, VDDA 3.7, VSS 2.9
+SX          14.0 fF     4 fF        SY 3.0, VSS 2.6, SXD 2.1
+SY          13.5 fF     4 fF        SX 3.0, VSS 2.6, SYD 2.1
+DEC         10.0 fF     2 fF        VSS 2.7, DECB 2.3, VDDA 1.8
+OP          25.7 fF                 VSS 9.1, preamp TAIL 6.4, ON 6.0
+ON          22.4 fF                 preamp TAIL 5.8, OP 6.0, VSS 3.3
+GP          40.6 fF                 VSS 17.6, BP 8.4, GN 7.0
+GN          34.5 fF                 VSS 13.2, BN 7.4, GP 7.0
+==========  ==========  ==========  ===================================
+
+X and Y each carry about 5 fF more than the schematic assumes per 1 um of their devices'
+strips, because every device on X or Y has its own diffusion and its own strip stubs, and
+the rows reach the shared tracks through Metal4 risers 10 to 20 um long. OP and ON gained
+about 11 fF and 10 fF over the core without the latch, from their 17 um of tracks in the
+latch's gate channel and the risers from the preamp channel. The decision time on the
+extracted core has not been simulated with this drawing yet.
