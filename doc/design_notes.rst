@@ -401,9 +401,9 @@ GP          40.6 fF                 VSS 17.6, BP 8.4, GN 7.0
 GN          34.5 fF                 VSS 13.2, BN 7.4, GP 7.0
 ==========  ==========  ==========  ===================================
 
-X and Y each carry about 5 fF more than the schematic assumes per 1 um of their devices'
-strips, because every device on X or Y has its own diffusion and its own strip stubs, and
-the rows reach the shared tracks through Metal4 risers 10 to 20 um long. OP and ON gained
-about 11 fF and 10 fF over the core without the latch, from their 17 um of tracks in the
-latch's gate channel and the risers from the preamp channel. The decision time on the
+X and Y carry about five times their estimates, and SX, SY and DEC three to five times. Every
+device on these nets has its own diffusion and strip stubs, and the rows reach the shared
+tracks through Metal4 risers 10 to 20 um long. The share of each part has not been separated
+yet. OP and ON gained about 11 fF and 10 fF over the core without the latch, from their 17 um
+of tracks in the latch's gate channel and the risers from the preamp channel. The decision time on the
 extracted core has not been simulated with this drawing yet.
