@@ -398,28 +398,54 @@ drawn 0.29 um wide, as wide as the pads, on their 0.5 um pitch, and every track 
 
 Wiring on the latch
 ~~~~~~~~~~~~~~~~~~~
-The first complete latch gives these wiring capacitances (Magic's extraction through
-``signoff extract``, on a scratch configuration of the core without the drivers' RST channel
-and without the gate limit, whose LVS matched). The schematic's estimates are in the second
-column.
+The wiring capacitances below are the sums of each net's Cw lines in build/extracted/core.spice
+after ``signoff extract signoff/core.toml core``, and the decision times come from
+``signoff sim signoff/core.toml decision --corner slow`` on the same extracted core. The schematic
+with its wire estimates (4 fF on X, Y, SX and SY, 2 fF on DEC and DECB) gives 1.82 ns below and
+1.83 ns above the trip, with a regeneration time constant of 0.074 ns.
 
 ==========  ==========  ==========  ===================================
-Net         Extracted   Estimate    Largest parts
+Net         First       Crossed     Largest parts, crossed
 ==========  ==========  ==========  ===================================
-X           21.1 fF     4 fF        Y 4.9, VSS 4.0, TAIL 3.9, VDDA 3.7
-Y           19.3 fF     4 fF        X 4.9, TAIL 4.1, VDDA 3.7, VSS 2.9
-SX          14.0 fF     4 fF        SY 3.0, VSS 2.6, SXD 2.1
-SY          13.5 fF     4 fF        SX 3.0, VSS 2.6, SYD 2.1
-DEC         10.0 fF     2 fF        VSS 2.7, DECB 2.3, VDDA 1.8
-OP          25.7 fF                 VSS 9.1, preamp TAIL 6.4, ON 6.0
-ON          22.4 fF                 preamp TAIL 5.8, OP 6.0, VSS 3.3
-GP          40.6 fF                 VSS 17.6, BP 8.4, GN 7.0
-GN          34.5 fF                 VSS 13.2, BN 7.4, GP 7.0
+X           21.1 fF     10.7 fF     TAIL 2.3, VSS 2.1, Y 1.8, VDDA 1.7
+Y           19.3 fF     11.2 fF     VDDA 2.2, TAIL 2.0, VSS 1.9, X 1.8
+SX          14.0 fF     13.6 fF     SXD 2.5, HEAD 2.5, VSS 2.4, SY 2.0
+SY          13.5 fF     13.0 fF     SYD 2.5, HEAD 2.5, VSS 2.4, SX 2.0
+XB          11.8 fF     9.7 fF      VDDA 1.6, VSS 1.6, YB 1.3, SXD 1.3
+YB          10.5 fF     8.6 fF      VDDA 1.5, XB 1.3, SYD 1.3, VSS 1.2
+DEC         10.0 fF     9.9 fF      VSS 2.6, DECB 2.3, VDDA 1.8
+DECB        10.1 fF     9.9 fF      DEC 2.3, VSS 2.3, VDDA 1.6
+OP          25.7 fF     21.1 fF     preamp TAIL 6.4, ON 5.0, VSS 5.0
+ON          22.4 fF     19.1 fF     preamp TAIL 5.8, OP 5.0, VSS 3.3
+GP          43.8 fF     43.8 fF     VSS 20.4, BP 8.4, GN 7.0
+GN          37.6 fF     37.6 fF     VSS 16.0, BN 7.4, GP 7.0
 ==========  ==========  ==========  ===================================
 
-X and Y carry about five times their estimates, and SX, SY and DEC three to five times. Every
-device on these nets has its own diffusion and strip stubs, and the rows reach the shared
-tracks through Metal4 risers 10 to 20 um long. The share of each part has not been separated
-yet. OP and ON gained about 11 fF and 10 fF over the core without the latch, from their 17 um
-of tracks in the latch's gate channel and the risers from the preamp channel. The decision time on the
-extracted core has not been simulated with this drawing yet.
+====================  ==========  ==========  ==========
+Drawing               Below       Above       Tau
+====================  ==========  ==========  ==========
+First                 1.835 ns    2.094 ns    0.180 ns
+Crossed               1.825 ns    1.849 ns    0.056 ns
+====================  ==========  ==========  ==========
+
+The first drawing missed the specification's 2 ns at slow, and its two directions lay 0.26 ns
+apart. Rows C and D were as tall as their widest devices (the 8 um HEAD switch, the 6 um second
+stage inputs and boost devices), so the 0.5 to 1.5 um devices on X and Y reached their tracks
+through Metal1 strips up to 7 um long beside VDDA and TAIL strips. X and Y rose 22 um on Metal4
+from below row D to above row C, ran side by side for 4 um in the shared gate channel, and X alone
+ran beside XB there.
+
+In the crossed drawing every first-stage device with its drain on X sits right of the latch's
+axis and every device with its gate on X left of it, and Y the other way round. X and Y then
+cross the axis only on their risers, which stand 2 um apart. They share one track in the gate
+channel between SENSE_B and VSS, which both span the pair. Above row C they lie on either side
+of HEAD and below row D on either side of TAIL, in opposite order, so that the two risers have
+the same length. The HEAD switch and the second stage's inputs are drawn as two-finger and
+four-finger devices on shared diffusions, which keeps row C 2 um tall, and the boost devices as
+two-finger devices in row D. The transmission gate's PMOS moved to row C beside the second stage,
+so SX and SXD no longer rise to row A.
+
+The latch's input pair is no longer interleaved. Each half is one two-finger device on its own
+side of the axis, their centres 6.1 um apart, with a dummy outside each. The offset bench draws
+random mismatch only and cannot show what a gradient across the pair would add; it was not rerun
+for this drawing.

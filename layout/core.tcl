@@ -644,7 +644,7 @@ riser [expr {$x_mid - 9.5}] IBIAS {c2 c3}
 # PMOS rows A and C (gate pads down, strips up) and NMOS rows B, D and E.
 # Rows A and B share the gate channel between them, as do C and D.
 
-# Devices: kind, width, length, fingers, gate, drain, source
+# Devices as in the schematic: kind, width, length, fingers, gate, drain, source
 set latch_devices {
     M1  pmos 3    0.13 1  RST      RELEASE  VDDA
     M2  nmos 1.5  0.13 1  RST      RELEASE  VSS
@@ -694,51 +694,109 @@ set latch_devices {
     M46 nmos 0.3  0.26 1  DECB     DEC      VSS
     M47 pmos 0.3  0.26 1  DEC      DECB     VDDA
     M48 nmos 0.3  0.26 1  DEC      DECB     VSS
-    MD  nmos 3    0.5  1  VSS      VSS      VSS
+    MD  nmos 6    0.5  2  VSS      VSS      VSS
 }
 foreach {name kind width length fingers gate drain source} $latch_devices {
     set latch($name) [list $kind $width $length $fingers $gate $drain $source]
 }
 
-# Rows: one entry per finger, its offset from the axis and which terminal
-# takes its left strip (d or s); MD is the input pair's dummy
+# Rows: one entry per drawn device, its offset from the axis, which terminal
+# takes its left strip (d or s) and how many fingers share its diffusion.
+# A device drawn more than once splits its width evenly. MD is the input
+# pair's dummy.
 set x_latch 82.0
 set row_a {
-    M41 -4.2 s   M45 -3.0 d   M32 -1.8 d   M38 -0.6 d
-    M40  0.6 s   M34  1.8 s   M47  3.0 s   M43  4.2 d
-    M1   5.4 s   M9   6.6 d   M3   7.8 s   M7   9.0 d   M5  10.2 s
+    M41 -4.2 s 1   M45 -3.0 d 1   M32 -1.8 d 1
+    M34  1.8 s 1   M47  3.0 s 1   M43  4.2 d 1
+    M1   5.4 s 1   M9   6.6 d 1   M3   7.8 s 1   M7   9.0 d 1   M5  10.2 s 1
 }
 set row_b {
-    M36 -7.2 s   M42 -6.0 s   M46 -4.8 d   M33 -3.6 s   M37 -2.4 s
-    M29 -1.2 d   M31  0.0 d   M30  1.2 s   M39  2.4 d   M35  3.6 d
-    M48  4.8 s   M44  6.0 d
-    M2   7.2 s   M10  8.4 d   M4   9.6 s   M8  10.8 d   M6  12.0 s
-}
-set row_c {
-    M26 -4.8 s   M16 -3.6 s   M16 -2.4 d   M27 -1.2 s   M21  0.0 s
-    M28  1.2 d   M17  2.4 s   M17  3.6 d
-}
-set row_d {
-    M12 -7.2 s   M18 -5.75 s  MD -4.35 d   M14 -2.85 d  M15 -1.35 s
-    M20  0.0 d   M15  1.35 d  M14  2.85 s  MD  4.35 d   M19  5.75 d
-    M22  7.15 d  M23  8.35 d  M24  9.55 d
+    M36 -7.2 s 1   M42 -6.0 s 1   M46 -4.8 d 1   M33 -3.6 s 1   M37 -2.4 s 1
+    M29 -1.2 d 1   M31  0.0 d 1   M30  1.2 s 1   M39  2.4 d 1   M35  3.6 d 1
+    M48  4.8 s 1   M44  6.0 d 1
+    M2   7.2 s 1   M10  8.4 d 1   M4   9.6 s 1   M8  10.8 d 1   M6  12.0 s 1
 }
 set row_e {}
 set index 0
 foreach name {M25 M25 M25 M25 M25 M13 M13 M13 M11 M13 M13 M13 M25 M25 M25 M25 M25 M25} {
-    lappend row_e $name [expr {-1.0 + 1.9 * ($index - 8.5)}] d
+    lappend row_e $name [expr {-1.0 + 1.9 * ($index - 8.5)}] d 1
     incr index
 }
 
-# Tallest device of a row
+# Pack a row left to right with a fixed space between neighbouring strips,
+# centred on the named device or on the gap marked "|"
+set latch_gap 0.7
+proc pack_row {entries axis} {
+    global latch latch_gap
+    set row {}
+    set right {}
+    foreach entry $entries {
+        if {$entry eq "|"} {
+            set centre [expr {$right + $latch_gap / 2.0}]
+            continue
+        }
+        lassign $entry name side count
+        set half [expr {$count * ([lindex $latch($name) 2] + 0.38) / 2.0}]
+        if {$right eq {}} {
+            set x $half
+        } else {
+            set x [expr {$right + $latch_gap + $half}]
+        }
+        if {$name eq $axis} {set centre $x}
+        lappend row $name $x $side $count
+        set right [expr {$x + $half}]
+    }
+    set centred {}
+    foreach {name x side count} $row {
+        lappend centred $name [expr {$x - $centre}] $side $count
+    }
+    return $centred
+}
+
+# Rows C and D hold the first stage crossed: a device with its drain on X
+# sits right of the axis, one with its gate on X left of it, and Y the other
+# way round, so that X and Y cross the axis only on their risers
+set row_c [pack_row {
+    {M26 s 2} {M38 d 1} {M27 s 4} {M17 s 2} {M21 d 1} {M16 s 2} {M28 s 4} {M40 s 1} {M26 s 2}
+} M21]
+set row_d [pack_row {
+    {M12 s 1} {MD d 1} {M15 s 2} {M19 s 1} {M20 s 1} {M18 d 1} {M14 s 2} {MD d 1}
+    {M22 d 2} {M23 d 2} {M24 d 2}
+} M20]
+
+# Fingers drawn of each device
+foreach row [list $row_a $row_b $row_c $row_d $row_e] {
+    foreach {name offset side count} $row {
+        if {![info exists latch_drawn($name)]} {set latch_drawn($name) 0}
+        incr latch_drawn($name) $count
+    }
+}
+
+proc finger_width {name} {
+    global latch latch_drawn
+    return [expr {double([lindex $latch($name) 1]) / $latch_drawn($name)}]
+}
+
+# Tallest finger of a row
 proc row_height {row} {
-    global latch
     set height 0
-    foreach {name offset side} $row {
-        lassign $latch($name) kind width length fingers
-        set height [expr {max($height, double($width) / $fingers)}]
+    foreach {name offset side count} $row {
+        set height [expr {max($height, [finger_width $name])}]
     }
     return $height
+}
+
+# Left and right diffusion edges of a row, from the axis
+proc row_extent {row} {
+    global latch
+    set low 0
+    set high 0
+    foreach {name offset side count} $row {
+        set half [expr {$count * ([lindex $latch($name) 2] + 0.38) / 2.0 + 0.15}]
+        set low [expr {min($low, $offset - $half)}]
+        set high [expr {max($high, $offset + $half)}]
+    }
+    return [list $low $high]
 }
 
 # Channel tracks from a start line, one step per group; the nets of a group
@@ -756,9 +814,9 @@ proc track_list {table start step groups} {
 }
 
 # Heights from the top down, each channel sized by its own tracks
-set ntap_a 43.0
+set ntap_a 42.5
 set top_a [track_list l0 [expr {$ntap_a - 0.8}] -0.5 {
-    {SX SY} {SXD SYD ENABLE RESET_B} {XB YB RELEASE SENSE_B} {DEC DECB RESET}
+    {ENABLE RESET_B} {XB YB RELEASE SENSE_B} {DEC DECB RESET}
 }]
 set y_row_a [expr {$top_a - 0.7 - [row_height $row_a]}]
 set bottom [track_list l1 [expr {$y_row_a - 1.3}] -0.5 {
@@ -770,50 +828,70 @@ set bottom [track_list l2b [expr {$y_row_b - [row_height $row_b] - 0.7}] -0.5 {
 }]
 set ptap_b [expr {$bottom - 0.8}]
 set ntap_c [expr {$ptap_b - 1.4}]
-set y_row_c [expr {$ntap_c - 0.8 - 0.5 * 2 - 0.7 - [row_height $row_c]}]
-track_list l2c [expr {$y_row_c + [row_height $row_c] + 0.7}] 0.5 {{X Y} {SX SY} HEAD}
 
-# Shared gate channel of rows C and D: C's own nets on top, X and Y in the
-# middle, D's own nets below, so no gate line from one row crosses another
-# net's line from the other row
+# X and Y lie on either side of HEAD above row C, and of TAIL below row D,
+# in opposite order, so that their risers have the same length
+set bottom [track_list l2c [expr {$ntap_c - 0.8}] -0.5 {{SXD SYD} {SX SY} Y HEAD X}]
+set y_row_c [expr {$bottom - 0.7 - [row_height $row_c]}]
+
+# Shared gate channel of rows C and D: C's own nets on top, then X and Y
+# on one track between SENSE_B and VSS, then D's own nets, so that no gate
+# line from one row crosses another net's line from the other row
 set bottom [track_list l3 [expr {$y_row_c - 1.3}] -0.5 {
-    SENSE_B RESET_B Y X XB YB {CMP RESET} ON OP {VSS ENABLE}
+    RESET_B SENSE_B {X Y} VSS RESET {CMP ENABLE} XB YB ON OP
 }]
 set y_row_d [expr {$bottom - 1.3}]
-
-# TAIL runs between X and Y
 set bottom [track_list l4d [expr {$y_row_d - [row_height $row_d] - 0.7}] -0.5 {
-    X TAIL Y {COMPARE BOOST1 BOOST2 BOOST3}
+    Y TAIL X {COMPARE BOOST1 BOOST3} BOOST2
 }]
 set ptap_d [expr {$bottom - 0.8}]
 set y_row_e [expr {$ptap_d - 0.8 - 0.5 * 2 - 0.7 - [row_height $row_e]}]
 track_list l4e [expr {$y_row_e + [row_height $row_e] + 0.7}] 0.5 {BOOST3 COMPARE TAIL}
 set l5_track(VBN) [expr {$y_row_e - 1.3}]
 
-# One latch device finger: gate pad toward its gate channel, strips to their
-# tracks, supply strips straight to the row's tap
-proc latch_finger {name x edge orient side gates strips tap} {
-    global latch at ${gates}_track ${strips}_track
+# One latch device: gate pads toward its gate channel, joined and taken to
+# their track on one line, strips to their tracks, supply strips straight
+# to the row's tap
+proc latch_device {name x edge orient side count gates strips tap} {
+    global latch x_latch ${gates}_track ${strips}_track
     lassign $latch($name) kind width length fingers gate drain source
-    set width [expr {double($width) / $fingers}]
-    if {$side eq "d"} {set nets [list $drain $source]} else {set nets [list $source $drain]}
+    set width [finger_width $name]
+    set pitch [expr {$length + 0.38}]
     if {$kind eq "pmos"} {set supply VDDA} else {set supply VSS}
     if {$width < 1} {set gatevia 0} else {set gatevia 100}
     set instance ${name}_[format %.0f [expr {$x * 100}]]
+
+    # The generator's origin lies 0.095 um from the diffusion's centre, away
+    # from the gate pads, which sit 0.22 um beyond the diffusion
     if {$orient eq "up"} {
-        mos $instance sg13_lv_$kind $x [expr {$edge - $width / 2.0}] w $width l $length nf 1 guard 0 topc 1 botc 0 viagate $gatevia viasrc 0 viadrn 0
+        set yc [expr {$edge - $width / 2.0}]
+        set yp [expr {$edge + 0.22}]
         set dy 0.46
+        device $instance sg13_lv_$kind $x [expr {$yc + 0.095}] w $width l $length nf $count guard 0 topc 1 botc 0 viagate $gatevia viasrc 0 viadrn 0
     } else {
-        mos $instance sg13_lv_$kind $x [expr {$edge + $width / 2.0}] w $width l $length nf 1 guard 0 topc 0 botc 1 viagate $gatevia viasrc 0 viadrn 0
+        set yc [expr {$edge + $width / 2.0}]
+        set yp [expr {$edge - 0.22}]
         set dy -0.46
+        device $instance sg13_lv_$kind $x [expr {$yc - 0.095}] w $width l $length nf $count guard 0 topc 0 botc 1 viagate $gatevia viasrc 0 viadrn 0
+    }
+
+    # The generator leaves one gate pad per finger, 0.08 um apart; join them.
+    # The gate line leaves from the pad nearest the axis, where it meets a
+    # line of the same net from the facing row.
+    set xg $x
+    if {$count > 1} {
+        set first [expr {$x - ($count - 1) * $pitch / 2.0}]
+        set last [expr {$x + ($count - 1) * $pitch / 2.0}]
+        rect metal1 [expr {$first - 0.215}] [expr {$yp - 0.105}] [expr {$last + 0.215}] [expr {$yp + 0.105}]
+        rect metal2 [expr {$first - 0.14}] [expr {$yp - 0.145}] [expr {$last + 0.14}] [expr {$yp + 0.145}]
+        if {abs($first - $x_latch) < abs($last - $x_latch)} {set xg $first} else {set xg $last}
     }
 
     # Gate line to its track
-    set xg [x_of $instance gate]
-    set yg [y_of $instance gate]
+    set yg $yp
     if {!$gatevia} {
-        rect metal1 [expr {$xg - 0.1}] [expr {min($yg, $yg + $dy)}] [expr {$xg + 0.1}] [expr {max($yg, $yg + $dy)}]
-        set yg [expr {$yg + $dy}]
+        rect metal1 [expr {$xg - 0.1}] [expr {min($yp, $yp + $dy)}] [expr {$xg + 0.1}] [expr {max($yp, $yp + $dy)}]
+        set yg [expr {$yp + $dy}]
         via 1 $xg $yg
     }
     set yt [set ${gates}_track($gate)]
@@ -821,16 +899,16 @@ proc latch_finger {name x edge orient side gates strips tap} {
     via 2 $xg $yt
     reach $gates $gate $xg
 
-    # Strips
-    foreach strip {left right} net $nets {
-        set xs [x_of $instance $strip]
-        set ys [y_of $instance $strip]
+    # Strips, drain and source in turn from the left
+    for {set k 0} {$k <= $count} {incr k} {
+        set xs [expr {$x + ($k - $count / 2.0) * $pitch}]
+        if {($k % 2 == 0) == ($side eq "d")} {set net $drain} else {set net $source}
         if {$net eq $supply} {
             set yt $tap
         } else {
             set yt [set ${strips}_track($net)]
         }
-        rect metal1 [expr {$xs - 0.13}] [expr {min($ys, $yt)}] [expr {$xs + 0.13}] [expr {max($ys, $yt)}]
+        rect metal1 [expr {$xs - 0.13}] [expr {min($yc, $yt)}] [expr {$xs + 0.13}] [expr {max($yc, $yt)}]
         if {$net ne $supply} {
             stack 1 3 $xs $yt
             reach $strips $net $xs
@@ -840,8 +918,8 @@ proc latch_finger {name x edge orient side gates strips tap} {
 
 proc latch_row {row edge orient gates strips tap} {
     global x_latch
-    foreach {name offset side} $row {
-        latch_finger $name [expr {$x_latch + $offset}] $edge $orient $side $gates $strips $tap
+    foreach {name offset side count} $row {
+        latch_device $name [expr {$x_latch + $offset}] $edge $orient $side $count $gates $strips $tap
     }
 }
 
@@ -854,25 +932,28 @@ latch_row $row_e $y_row_e down l5 l4e $ptap_d
 # Taps and wells
 set latch_left [expr {$x_latch - 8.0}]
 set latch_right [expr {$x_latch + 13.0}]
+lassign [row_extent $row_c] c_left c_right
+set c_left [expr {$x_latch + $c_left - 0.45}]
+set c_right [expr {$x_latch + $c_right + 0.45}]
 tap_strip n [expr {$x_latch - 5.0}] [expr {$x_latch + 11.0}] $ntap_a
 tap_strip p $latch_left $latch_right $ptap_b
-tap_strip n [expr {$x_latch - 5.6}] [expr {$x_latch + 4.4}] $ntap_c
+tap_strip n $c_left $c_right $ntap_c
 tap_strip p [expr {$x_latch - 17.8}] [expr {$x_latch + 16.2}] $ptap_d
 rect nwell [expr {$x_latch - 5.3}] [expr {$y_row_a - 0.31}] [expr {$x_latch + 11.3}] [expr {$ntap_a + 0.42}]
-rect nwell [expr {$x_latch - 5.9}] [expr {$y_row_c - 0.31}] [expr {$x_latch + 4.7}] [expr {$ntap_c + 0.42}]
+rect nwell [expr {$c_left - 0.3}] [expr {$y_row_c - 0.31}] [expr {$c_right + 0.3}] [expr {$ntap_c + 0.42}]
 
-# Risers between the channels, X and Y mirrored
+# Risers between the channels, mirrored
 foreach {net offset levels} {
     DEC      -5.0 {l0 l1 l2b}
     DECB      5.0 {l0 l1 l2b}
     XB       -3.5 {l0 l1 l2b l3}
     YB        3.5 {l0 l1 l2b l3}
-    SXD      -2.5 {l0 l1 l2b}
-    SYD       2.5 {l0 l1 l2b}
-    SX       -0.7 {l0 l1 l2b l2c}
-    SY        0.7 {l0 l1 l2b l2c}
-    X        -2.0 {l2c l3 l4d}
-    Y         2.0 {l2c l3 l4d}
+    SXD      -2.5 {l1 l2b l2c}
+    SYD       2.5 {l1 l2b l2c}
+    SX       -0.7 {l1 l2b l2c}
+    SY        0.7 {l1 l2b l2c}
+    X        -1.0 {l2c l3 l4d}
+    Y         1.0 {l2c l3 l4d}
     RELEASE   6.2 {l0 l1 l2b}
     ENABLE    6.8 {l0 l1 l2b l3}
     SENSE_B  10.0 {l0 l2b l3}
@@ -885,12 +966,14 @@ foreach {net offset levels} {
     riser [expr {$x_latch + $offset}] $net $levels
 }
 
-# Mirror the spans of X and Y onto each other
-foreach table {l2c l3 l4d} {
-    foreach net {X Y} partner {Y X} {
-        lassign $span($table,$partner) low high
-        reach $table $net [expr {2 * $x_latch - $low}]
-        reach $table $net [expr {2 * $x_latch - $high}]
+# Mirror the spans of each pair onto each other
+foreach {table nets} {l2c {X Y SX SY SXD SYD} l3 {X Y} l4d {X Y}} {
+    foreach {net partner} $nets {
+        foreach {a b} [list $net $partner $partner $net] {
+            lassign $span($table,$b) low high
+            reach $table $a [expr {2 * $x_latch - $low}]
+            reach $table $a [expr {2 * $x_latch - $high}]
+        }
     }
 }
 
@@ -898,7 +981,7 @@ foreach table {l2c l3 l4d} {
 set x_latch_vss [expr {$x_latch - 15.8}]
 set x_latch_vdda [expr {$x_latch - 15.2}]
 foreach {tap x1 x} [list $ptap_b $latch_left $x_latch_vss $ntap_a [expr {$x_latch - 5.0}] $x_latch_vdda \
-        $ntap_c [expr {$x_latch - 5.6}] $x_latch_vdda] {
+        $ntap_c $c_left $x_latch_vdda] {
     rect metal1 [expr {$x - 0.2}] [expr {$tap - 0.13}] [expr {$x1 + 0.1}] [expr {$tap + 0.13}]
     stack 1 4 $x $tap
 }
