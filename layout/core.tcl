@@ -700,69 +700,82 @@ foreach {name kind width length fingers gate drain source} $latch_devices {
     set latch($name) [list $kind $width $length $fingers $gate $drain $source]
 }
 
-# Rows: one entry per drawn device, its offset from the axis, which terminal
-# takes its left strip (d or s) and how many fingers share its diffusion.
-# A device drawn more than once splits its width evenly. MD is the input
-# pair's dummy.
+# Facing rows are packed together in columns, left to right, with a fixed
+# space between the outer strips of neighbouring columns. A column holds a
+# device of the upper row, of the lower row or of both, centred on one line,
+# so that two gates of one net meet on one straight line. A device is given
+# by the terminal on its left strip (d or s) and the number of fingers on
+# its diffusion; a device drawn more than once splits its width evenly.
+# The pair is centred on the named device or on the gap marked "|".
 set x_latch 82.0
-set row_a {
-    M41 -4.2 s 1   M45 -3.0 d 1   M32 -1.8 d 1
-    M34  1.8 s 1   M47  3.0 s 1   M43  4.2 d 1
-    M1   5.4 s 1   M9   6.6 d 1   M3   7.8 s 1   M7   9.0 d 1   M5  10.2 s 1
+set latch_gap 0.7
+proc half_width {entry} {
+    global latch
+    lassign $entry name side count
+    return [expr {$count * ([lindex $latch($name) 2] + 0.38) / 2.0}]
 }
-set row_b {
-    M36 -7.2 s 1   M42 -6.0 s 1   M46 -4.8 d 1   M33 -3.6 s 1   M37 -2.4 s 1
-    M29 -1.2 d 1   M31  0.0 d 1   M30  1.2 s 1   M39  2.4 d 1   M35  3.6 d 1
-    M48  4.8 s 1   M44  6.0 d 1
-    M2   7.2 s 1   M10  8.4 d 1   M4   9.6 s 1   M8  10.8 d 1   M6  12.0 s 1
+proc pack_rows {columns axis} {
+    global latch_gap
+    set placed {}
+    set right {}
+    foreach column $columns {
+        if {$column eq "|"} {
+            set centre [expr {$right + $latch_gap / 2.0}]
+            continue
+        }
+        set half 0
+        foreach entry $column {
+            if {$entry ne "-"} {set half [expr {max($half, [half_width $entry])}]}
+        }
+        if {$right eq {}} {set x $half} else {set x [expr {$right + $latch_gap + $half}]}
+        foreach entry $column {
+            if {[lindex $entry 0] eq $axis} {set centre $x}
+        }
+        lappend placed $x $column
+        set right [expr {$x + $half}]
+    }
+    set upper {}
+    set lower {}
+    foreach {x column} $placed {
+        lassign $column top bottom
+        foreach entry [list $top $bottom] row {upper lower} {
+            if {$entry ne "-"} {
+                lassign $entry name side count
+                lappend $row $name [expr {$x - $centre}] $side $count
+            }
+        }
+    }
+    return [list $upper $lower]
 }
+
+# Rows A and B: the second stage's NMOS, the output stage and the reset
+# buffers. SX's drains lie left of the axis and its gates right of it, and
+# SY the other way round; XB, SXD and DEC's drivers stay left, their
+# partners right, and the keeper's gates cross the axis.
+lassign [pack_rows {
+    {- {M23 d 3}} {- {M36 s 1}} {{M45 s 1} {M46 s 1}} {{M41 s 2} {M42 d 1}} {- {M33 s 1}}
+    {- {M37 s 1}} {{M32 d 1} {M29 s 1}} {- {M31 d 1}} {{M34 s 1} {M30 d 1}} {- {M39 d 1}}
+    {- {M35 d 1}} {{M43 s 2} {M44 s 1}} {{M47 d 1} {M48 d 1}} {- {M36 d 1}} {- {M24 s 3}}
+    {{M1 s 2} {M2 s 1}} {{M9 s 2} {M10 s 1}} {{M3 s 1} {M4 s 1}} {{M7 s 2} {M8 s 2}}
+    {{M5 s 1} {M6 s 1}}
+} M31] row_a row_b
+
+# Rows C and D hold the first stage crossed: a device with its drain on X
+# sits right of the axis, one with its gate on X left of it, and Y the other
+# way round, so that X and Y cross the axis only on their risers
+lassign [pack_rows {
+    {{M26 s 2} {M22 d 2}} {{M38 d 1} {MD d 1}} {{M27 s 4} {M15 s 2}} {{M17 s 2} {M19 s 1}}
+    {{M21 d 1} {M20 s 1}} {{M16 s 2} {M18 d 1}} {{M28 s 4} {M14 s 2}} {{M40 s 1} {MD d 1}}
+    {{M26 s 2} {M12 d 1}}
+} M21] row_c row_d
+
+# Row E: the tail and boost mirrors, 2/1 um fingers on their own diffusions
 set row_e {}
 set index 0
 foreach name {M25 M25 M25 M25 M25 M13 M13 M13 M11 M13 M13 M13 M25 M25 M25 M25 M25 M25} {
     lappend row_e $name [expr {-1.0 + 1.9 * ($index - 8.5)}] d 1
     incr index
 }
-
-# Pack a row left to right with a fixed space between neighbouring strips,
-# centred on the named device or on the gap marked "|"
-set latch_gap 0.7
-proc pack_row {entries axis} {
-    global latch latch_gap
-    set row {}
-    set right {}
-    foreach entry $entries {
-        if {$entry eq "|"} {
-            set centre [expr {$right + $latch_gap / 2.0}]
-            continue
-        }
-        lassign $entry name side count
-        set half [expr {$count * ([lindex $latch($name) 2] + 0.38) / 2.0}]
-        if {$right eq {}} {
-            set x $half
-        } else {
-            set x [expr {$right + $latch_gap + $half}]
-        }
-        if {$name eq $axis} {set centre $x}
-        lappend row $name $x $side $count
-        set right [expr {$x + $half}]
-    }
-    set centred {}
-    foreach {name x side count} $row {
-        lappend centred $name [expr {$x - $centre}] $side $count
-    }
-    return $centred
-}
-
-# Rows C and D hold the first stage crossed: a device with its drain on X
-# sits right of the axis, one with its gate on X left of it, and Y the other
-# way round, so that X and Y cross the axis only on their risers
-set row_c [pack_row {
-    {M26 s 2} {M38 d 1} {M27 s 4} {M17 s 2} {M21 d 1} {M16 s 2} {M28 s 4} {M40 s 1} {M26 s 2}
-} M21]
-set row_d [pack_row {
-    {M12 s 1} {MD d 1} {M15 s 2} {M19 s 1} {M20 s 1} {M18 d 1} {M14 s 2} {MD d 1}
-    {M22 d 2} {M23 d 2} {M24 d 2}
-} M20]
 
 # Fingers drawn of each device
 foreach row [list $row_a $row_b $row_c $row_d $row_e] {
@@ -786,17 +799,17 @@ proc row_height {row} {
     return $height
 }
 
-# Left and right diffusion edges of a row, from the axis
+# Left and right diffusion edges of a row
 proc row_extent {row} {
-    global latch
-    set low 0
-    set high 0
+    global x_latch
+    set low 1e9
+    set high -1e9
     foreach {name offset side count} $row {
-        set half [expr {$count * ([lindex $latch($name) 2] + 0.38) / 2.0 + 0.15}]
+        set half [expr {[half_width [list $name $side $count]] + 0.15}]
         set low [expr {min($low, $offset - $half)}]
         set high [expr {max($high, $offset + $half)}]
     }
-    return [list $low $high]
+    return [list [expr {$x_latch + $low}] [expr {$x_latch + $high}]]
 }
 
 # Channel tracks from a start line, one step per group; the nets of a group
@@ -813,18 +826,21 @@ proc track_list {table start step groups} {
     return [expr {$y - $step}]
 }
 
-# Heights from the top down, each channel sized by its own tracks
+# Heights from the top down, each channel sized by its own tracks. In the
+# gate channel of rows A and B, the crossing nets nest about XB and YB, so
+# that each net has its mirror partner's neighbours, with ENABLE and VDDA
+# on the outside as shields from the reset buffers' nets.
 set ntap_a 42.5
 set top_a [track_list l0 [expr {$ntap_a - 0.8}] -0.5 {
-    {ENABLE RESET_B} {XB YB RELEASE SENSE_B} {DEC DECB RESET}
+    {RELEASE ENABLE RESET SENSE_B RESET_B} {DEC DECB} {XB YB}
 }]
 set y_row_a [expr {$top_a - 0.7 - [row_height $row_a]}]
 set bottom [track_list l1 [expr {$y_row_a - 1.3}] -0.5 {
-    {XB YB RST} {VSS RELEASE} VDDA RESET DEC DECB SX SY {SXD SYD} ENABLE
+    RST RELEASE RESET ENABLE DEC SX {XB YB} SY DECB VDDA {SXD SYD}
 }]
 set y_row_b [expr {$bottom - 1.3}]
 set bottom [track_list l2b [expr {$y_row_b - [row_height $row_b] - 0.7}] -0.5 {
-    FOOT {DEC SX SY DECB} {XB SXD SYD YB RELEASE RESET} {ENABLE SENSE_B RESET_B}
+    {SXD SX SY SYD RELEASE ENABLE RESET SENSE_B RESET_B} {BOOST1 DEC XB YB DECB BOOST3} FOOT BOOST2
 }]
 set ptap_b [expr {$bottom - 0.8}]
 set ntap_c [expr {$ptap_b - 1.4}]
@@ -838,11 +854,11 @@ set y_row_c [expr {$bottom - 0.7 - [row_height $row_c]}]
 # on one track between SENSE_B and VSS, then D's own nets, so that no gate
 # line from one row crosses another net's line from the other row
 set bottom [track_list l3 [expr {$y_row_c - 1.3}] -0.5 {
-    RESET_B SENSE_B {X Y} VSS RESET {CMP ENABLE} XB YB ON OP
+    RESET_B SENSE_B {X Y} VSS RESET CMP ENABLE ON OP
 }]
 set y_row_d [expr {$bottom - 1.3}]
 set bottom [track_list l4d [expr {$y_row_d - [row_height $row_d] - 0.7}] -0.5 {
-    Y TAIL X {COMPARE BOOST1 BOOST3} BOOST2
+    Y TAIL X {BOOST1 COMPARE}
 }]
 set ptap_d [expr {$bottom - 0.8}]
 set y_row_e [expr {$ptap_d - 0.8 - 0.5 * 2 - 0.7 - [row_height $row_e]}]
@@ -853,7 +869,7 @@ set l5_track(VBN) [expr {$y_row_e - 1.3}]
 # their track on one line, strips to their tracks, supply strips straight
 # to the row's tap
 proc latch_device {name x edge orient side count gates strips tap} {
-    global latch x_latch ${gates}_track ${strips}_track
+    global latch ${gates}_track ${strips}_track
     lassign $latch($name) kind width length fingers gate drain source
     set width [finger_width $name]
     set pitch [expr {$length + 0.38}]
@@ -876,15 +892,13 @@ proc latch_device {name x edge orient side count gates strips tap} {
     }
 
     # The generator leaves one gate pad per finger, 0.08 um apart; join them.
-    # The gate line leaves from the pad nearest the axis, where it meets a
-    # line of the same net from the facing row.
+    # The gate line leaves from the middle, in line with the facing device.
     set xg $x
     if {$count > 1} {
         set first [expr {$x - ($count - 1) * $pitch / 2.0}]
         set last [expr {$x + ($count - 1) * $pitch / 2.0}]
         rect metal1 [expr {$first - 0.215}] [expr {$yp - 0.105}] [expr {$last + 0.215}] [expr {$yp + 0.105}]
         rect metal2 [expr {$first - 0.14}] [expr {$yp - 0.145}] [expr {$last + 0.14}] [expr {$yp + 0.145}]
-        if {abs($first - $x_latch) < abs($last - $x_latch)} {set xg $first} else {set xg $last}
     }
 
     # Gate line to its track
@@ -929,45 +943,51 @@ latch_row $row_c $y_row_c down l3 l2c $ntap_c
 latch_row $row_d $y_row_d up l3 l4d $ptap_d
 latch_row $row_e $y_row_e down l5 l4e $ptap_d
 
-# Taps and wells
-set latch_left [expr {$x_latch - 8.0}]
-set latch_right [expr {$x_latch + 13.0}]
-lassign [row_extent $row_c] c_left c_right
-set c_left [expr {$x_latch + $c_left - 0.45}]
-set c_right [expr {$x_latch + $c_right + 0.45}]
-tap_strip n [expr {$x_latch - 5.0}] [expr {$x_latch + 11.0}] $ntap_a
-tap_strip p $latch_left $latch_right $ptap_b
+# Taps and wells, 0.45 um past the outer diffusions
+foreach row {a b c} {
+    lassign [row_extent [set row_$row]] low high
+    set ${row}_left [expr {$low - 0.45}]
+    set ${row}_right [expr {$high + 0.45}]
+}
+tap_strip n $a_left $a_right $ntap_a
+tap_strip p $b_left $b_right $ptap_b
 tap_strip n $c_left $c_right $ntap_c
 tap_strip p [expr {$x_latch - 17.8}] [expr {$x_latch + 16.2}] $ptap_d
-rect nwell [expr {$x_latch - 5.3}] [expr {$y_row_a - 0.31}] [expr {$x_latch + 11.3}] [expr {$ntap_a + 0.42}]
+rect nwell [expr {$a_left - 0.3}] [expr {$y_row_a - 0.31}] [expr {$a_right + 0.3}] [expr {$ntap_a + 0.42}]
 rect nwell [expr {$c_left - 0.3}] [expr {$y_row_c - 0.31}] [expr {$c_right + 0.3}] [expr {$ntap_c + 0.42}]
 
-# Risers between the channels, mirrored
+# Risers between the channels, each pair mirrored; the reset buffers'
+# outputs go down beside their own columns
 foreach {net offset levels} {
-    DEC      -5.0 {l0 l1 l2b}
-    DECB      5.0 {l0 l1 l2b}
-    XB       -3.5 {l0 l1 l2b l3}
-    YB        3.5 {l0 l1 l2b l3}
-    SXD      -2.5 {l1 l2b l2c}
-    SYD       2.5 {l1 l2b l2c}
-    SX       -0.7 {l1 l2b l2c}
-    SY        0.7 {l1 l2b l2c}
-    X        -1.0 {l2c l3 l4d}
-    Y         1.0 {l2c l3 l4d}
-    RELEASE   6.2 {l0 l1 l2b}
-    ENABLE    6.8 {l0 l1 l2b l3}
-    SENSE_B  10.0 {l0 l2b l3}
-    RESET    11.4 {l0 l1 l2b l3}
-    RESET_B  12.6 {l0 l2b l3}
-    TAIL      0.0 {l4d l4e}
-    COMPARE  -8.0 {l4d l4e}
-    BOOST3   10.3 {l4d l4e}
+    DEC      -5.95 {l0 l1 l2b}
+    DECB      5.95 {l0 l1 l2b}
+    XB       -2.9  {l0 l1 l2b}
+    YB        2.9  {l0 l1 l2b}
+    SXD      -4.3  {l1 l2b l2c}
+    SYD       4.3  {l1 l2b l2c}
+    SX       -0.7  {l1 l2b l2c}
+    SY        0.7  {l1 l2b l2c}
+    X        -1.0  {l2c l3 l4d}
+    Y         1.0  {l2c l3 l4d}
+    RELEASE  12.45 {l0 l1 l2b}
+    ENABLE   14.175 {l0 l1 l2b l3}
+    RESET    15.385 {l0 l1 l2b l3}
+    SENSE_B  17.105 {l0 l2b l3}
+    RESET_B  18.3  {l0 l2b l3}
+    TAIL      0.0  {l4d l4e}
+    COMPARE   8.3  {l4d l4e}
+    BOOST1   -8.3  {l2b l4d}
+    BOOST3   10.6  {l2b l4e}
 } {
     riser [expr {$x_latch + $offset}] $net $levels
 }
 
-# Mirror the spans of each pair onto each other
-foreach {table nets} {l2c {X Y SX SY SXD SYD} l3 {X Y} l4d {X Y}} {
+# Mirror the spans of each pair onto each other, and run VDDA and ENABLE
+# across the crossing nets of the gate channel
+foreach {table nets} {
+    l0 {XB YB DEC DECB} l1 {XB YB SX SY DEC DECB SXD SYD}
+    l2b {SX SY SXD SYD XB YB DEC DECB} l2c {X Y SX SY SXD SYD} l3 {X Y} l4d {X Y}
+} {
     foreach {net partner} $nets {
         foreach {a b} [list $net $partner $partner $net] {
             lassign $span($table,$b) low high
@@ -976,22 +996,34 @@ foreach {table nets} {l2c {X Y SX SY SXD SYD} l3 {X Y} l4d {X Y}} {
         }
     }
 }
+foreach net {VDDA ENABLE} {
+    foreach x [concat $span(l1,DEC) $span(l1,DECB)] {
+        reach l1 $net $x
+    }
+}
 
 # Supplies: latch spines on Metal4 at the left edge
 set x_latch_vss [expr {$x_latch - 15.8}]
 set x_latch_vdda [expr {$x_latch - 15.2}]
-foreach {tap x1 x} [list $ptap_b $latch_left $x_latch_vss $ntap_a [expr {$x_latch - 5.0}] $x_latch_vdda \
+foreach {tap x1 x} [list $ptap_b $b_left $x_latch_vss $ntap_a $a_left $x_latch_vdda \
         $ntap_c $c_left $x_latch_vdda] {
     rect metal1 [expr {$x - 0.2}] [expr {$tap - 0.13}] [expr {$x1 + 0.1}] [expr {$tap + 0.13}]
-    stack 1 4 $x $tap
 }
+
+# Row C's tap meets the VDDA spine 0.8 um lower, clear of the CMP track
+# that crosses the spine at the tap's height
+stack 1 4 $x_latch_vss $ptap_b
+stack 1 4 $x_latch_vdda $ntap_a
+set y_tie_c [expr {$ntap_c - 0.8}]
+stack 1 4 $x_latch_vdda $y_tie_c
+vwire metal1 $x_latch_vdda $y_tie_c $ntap_c 0.26
 stack 1 4 $x_latch_vss $ptap_d
-foreach {table net x} [list l1 VSS $x_latch_vss l3 VSS $x_latch_vss l1 VDDA $x_latch_vdda] {
+foreach {table net x} [list l3 VSS $x_latch_vss l1 VDDA $x_latch_vdda] {
     via 3 $x [set ${table}_track($net)]
     reach $table $net $x
 }
-vwire metal4 $x_latch_vss $ptap_d $l1_track(VSS)
-vwire metal4 $x_latch_vdda $ntap_c $ntap_a
+vwire metal4 $x_latch_vss $ptap_d $ptap_b
+vwire metal4 $x_latch_vdda $y_tie_c $ntap_a
 
 # Inputs from the preamp channel, the CMP track and the bias line
 set x_op [expr {$x_latch - 14.6}]
