@@ -404,28 +404,31 @@ after ``signoff extract signoff/core.toml core``, and the decision times come fr
 with its wire estimates (4 fF on X, Y, SX and SY, 2 fF on DEC and DECB) gives 1.82 ns below and
 1.83 ns above the trip, with a regeneration time constant of 0.074 ns.
 
-==========  ==========  ==========  ===================================
-Net         First       Crossed     Largest parts, crossed
-==========  ==========  ==========  ===================================
-X           21.1 fF     10.7 fF     TAIL 2.3, VSS 2.1, Y 1.8, VDDA 1.7
-Y           19.3 fF     11.2 fF     VDDA 2.2, TAIL 2.0, VSS 1.9, X 1.8
-SX          14.0 fF     13.6 fF     SXD 2.5, HEAD 2.5, VSS 2.4, SY 2.0
-SY          13.5 fF     13.0 fF     SYD 2.5, HEAD 2.5, VSS 2.4, SX 2.0
-XB          11.8 fF     9.7 fF      VDDA 1.6, VSS 1.6, YB 1.3, SXD 1.3
-YB          10.5 fF     8.6 fF      VDDA 1.5, XB 1.3, SYD 1.3, VSS 1.2
-DEC         10.0 fF     9.9 fF      VSS 2.6, DECB 2.3, VDDA 1.8
-DECB        10.1 fF     9.9 fF      DEC 2.3, VSS 2.3, VDDA 1.6
-OP          25.7 fF     21.1 fF     preamp TAIL 6.4, ON 5.0, VSS 5.0
-ON          22.4 fF     19.1 fF     preamp TAIL 5.8, OP 5.0, VSS 3.3
-GP          43.8 fF     43.8 fF     VSS 20.4, BP 8.4, GN 7.0
-GN          37.6 fF     37.6 fF     VSS 16.0, BN 7.4, GP 7.0
-==========  ==========  ==========  ===================================
+==========  ==========  ==========  ==========
+Net         First       Crossed     Columns
+==========  ==========  ==========  ==========
+X           21.1 fF     10.7 fF     11.1 fF
+Y           19.3 fF     11.2 fF     11.7 fF
+SX          14.0 fF     13.6 fF     11.1 fF
+SY          13.5 fF     13.0 fF     10.9 fF
+XB          11.8 fF     9.7 fF      5.8 fF
+YB          10.5 fF     8.6 fF      5.9 fF
+SXD         7.2 fF      6.8 fF      4.3 fF
+SYD         7.0 fF      6.7 fF      4.2 fF
+DEC         10.0 fF     9.9 fF      9.9 fF
+DECB        10.1 fF     9.9 fF      9.9 fF
+OP          25.7 fF     21.1 fF     21.6 fF
+ON          22.4 fF     19.1 fF     21.6 fF
+GP          43.8 fF     43.8 fF     43.8 fF
+GN          37.6 fF     37.6 fF     37.6 fF
+==========  ==========  ==========  ==========
 
 ====================  ==========  ==========  ==========
 Drawing               Below       Above       Tau
 ====================  ==========  ==========  ==========
 First                 1.835 ns    2.094 ns    0.180 ns
 Crossed               1.825 ns    1.849 ns    0.056 ns
+Columns               1.815 ns    1.894 ns    0.076 ns
 ====================  ==========  ==========  ==========
 
 The first drawing missed the specification's 2 ns at slow, and its two directions lay 0.26 ns
@@ -449,3 +452,10 @@ The latch's input pair is no longer interleaved. Each half is one two-finger dev
 side of the axis, their centres 6.1 um apart, with a dummy outside each. The offset bench draws
 random mismatch only and cannot show what a gradient across the pair would add; it was not rerun
 for this drawing.
+
+In the columns drawing, rows A and B are packed together in columns, so that the gates of one net
+in the two rows meet on one straight line, and the boost devices on XB and YB moved from row D to
+row B beside their drivers. SX and SY cross the axis like X and Y, while XB, SXD and DEC's drivers
+stay left of the axis and their partners right of it. XB and YB lost 4 fF, SXD and SYD 2.5 fF.
+The decision above the trip became 0.045 ns slower, because ON now ran 11 um beside ENABLE in the
+gate channel of rows C and D (2.6 fF), which rises as compare starts and kicks ON alone.
