@@ -404,24 +404,24 @@ after ``signoff extract signoff/core.toml core``, and the decision times come fr
 with its wire estimates (4 fF on X, Y, SX and SY, 2 fF on DEC and DECB) gives 1.82 ns below and
 1.83 ns above the trip, with a regeneration time constant of 0.074 ns.
 
-==========  ==========  ==========  ==========
-Net         First       Crossed     Columns
-==========  ==========  ==========  ==========
-X           21.1 fF     10.7 fF     11.1 fF
-Y           19.3 fF     11.2 fF     11.7 fF
-SX          14.0 fF     13.6 fF     11.1 fF
-SY          13.5 fF     13.0 fF     10.9 fF
-XB          11.8 fF     9.7 fF      5.8 fF
-YB          10.5 fF     8.6 fF      5.9 fF
-SXD         7.2 fF      6.8 fF      4.3 fF
-SYD         7.0 fF      6.7 fF      4.2 fF
-DEC         10.0 fF     9.9 fF      9.9 fF
-DECB        10.1 fF     9.9 fF      9.9 fF
-OP          25.7 fF     21.1 fF     21.6 fF
-ON          22.4 fF     19.1 fF     21.6 fF
-GP          43.8 fF     43.8 fF     43.8 fF
-GN          37.6 fF     37.6 fF     37.6 fF
-==========  ==========  ==========  ==========
+==========  ==========  ==========  ==========  ==========
+Net         First       Crossed     Columns     Guarded
+==========  ==========  ==========  ==========  ==========
+X           21.1 fF     10.7 fF     11.1 fF     11.3 fF
+Y           19.3 fF     11.2 fF     11.7 fF     11.9 fF
+SX          14.0 fF     13.6 fF     11.1 fF     11.0 fF
+SY          13.5 fF     13.0 fF     10.9 fF     11.0 fF
+XB          11.8 fF     9.7 fF      5.8 fF      5.9 fF
+YB          10.5 fF     8.6 fF      5.9 fF      5.8 fF
+SXD         7.2 fF      6.8 fF      4.3 fF      4.3 fF
+SYD         7.0 fF      6.7 fF      4.2 fF      4.2 fF
+DEC         10.0 fF     9.9 fF      9.9 fF      9.9 fF
+DECB        10.1 fF     9.9 fF      9.9 fF      9.9 fF
+OP          25.7 fF     21.1 fF     21.6 fF     24.9 fF
+ON          22.4 fF     19.1 fF     21.6 fF     22.6 fF
+GP          43.8 fF     43.8 fF     43.8 fF     43.8 fF
+GN          37.6 fF     37.6 fF     37.6 fF     37.6 fF
+==========  ==========  ==========  ==========  ==========
 
 ====================  ==========  ==========  ==========
 Drawing               Below       Above       Tau
@@ -429,6 +429,8 @@ Drawing               Below       Above       Tau
 First                 1.835 ns    2.094 ns    0.180 ns
 Crossed               1.825 ns    1.849 ns    0.056 ns
 Columns               1.815 ns    1.894 ns    0.076 ns
+Guarded, SX by DEC    no result   no result   no result
+Guarded               1.827 ns    1.855 ns    0.049 ns
 ====================  ==========  ==========  ==========
 
 The first drawing missed the specification's 2 ns at slow, and its two directions lay 0.26 ns
@@ -459,3 +461,17 @@ row B beside their drivers. SX and SY cross the axis like X and Y, while XB, SXD
 stay left of the axis and their partners right of it. XB and YB lost 4 fF, SXD and SYD 2.5 fF.
 The decision above the trip became 0.045 ns slower, because ON now ran 11 um beside ENABLE in the
 gate channel of rows C and D (2.6 fF), which rises as compare starts and kicks ON alone.
+
+In the guarded drawing, OP and ON run side by side between two more VSS lines, each over the same
+length, below the switching nets of the gate channel. Its first version still had DEC beside SX in
+the gate channel of rows A and B, over 4.3 um. SX rises as DEC falls on a decision above the trip,
+so that coupling worked against both. The decision bench stopped on that version with "DEC
+undecided (0.814 V) at 48.62 ns": one level of the trip search lay so close to the trip that DEC
+crossed half supply 2.56 ns after compare started, 0.06 ns after the capture. The bench has no
+margin for a level that lands in the latch's slow window, so any drawing can meet this by chance.
+DEC now lies beside SY, which stays low or rises with DEC, and DECB beside SX. In that run the
+search's closest level decided in 1.89 ns.
+
+The figures above are the sums of the Cw lines in the extracted netlist. OP still carries 2.3 fF
+more than ON. That difference lies in the preamp's output channel, where OP runs beside VSS and
+ON has no neighbour on its other side, and this drawing of the latch does not touch it.

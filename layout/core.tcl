@@ -829,14 +829,15 @@ proc track_list {table start step groups} {
 # Heights from the top down, each channel sized by its own tracks. In the
 # gate channel of rows A and B, the crossing nets nest about XB and YB, so
 # that each net has its mirror partner's neighbours, with ENABLE and VDDA
-# on the outside as shields from the reset buffers' nets.
+# on the outside as shields from the reset buffers' nets. DEC lies beside
+# SY, not SX: SX rises as DEC falls, while SY stays low or rises with DEC.
 set ntap_a 42.5
 set top_a [track_list l0 [expr {$ntap_a - 0.8}] -0.5 {
     {RELEASE ENABLE RESET SENSE_B RESET_B} {DEC DECB} {XB YB}
 }]
 set y_row_a [expr {$top_a - 0.7 - [row_height $row_a]}]
 set bottom [track_list l1 [expr {$y_row_a - 1.3}] -0.5 {
-    RST RELEASE RESET ENABLE DEC SX {XB YB} SY DECB VDDA {SXD SYD}
+    RST RELEASE RESET ENABLE DEC SY {XB YB} SX DECB VDDA {SXD SYD}
 }]
 set y_row_b [expr {$bottom - 1.3}]
 set bottom [track_list l2b [expr {$y_row_b - [row_height $row_b] - 0.7}] -0.5 {
@@ -854,7 +855,7 @@ set y_row_c [expr {$bottom - 0.7 - [row_height $row_c]}]
 # on one track between SENSE_B and VSS, then D's own nets, so that no gate
 # line from one row crosses another net's line from the other row
 set bottom [track_list l3 [expr {$y_row_c - 1.3}] -0.5 {
-    RESET_B SENSE_B {X Y} VSS RESET CMP ENABLE ON OP
+    RESET_B SENSE_B {X Y} VSS RESET CMP ENABLE VSS_UPPER ON OP VSS_LOWER
 }]
 set y_row_d [expr {$bottom - 1.3}]
 set bottom [track_list l4d [expr {$y_row_d - [row_height $row_d] - 0.7}] -0.5 {
@@ -1040,8 +1041,20 @@ foreach {net x from table y} [list OP $x_op c2 l3 $c2_track(OP) ON $x_on c2 l3 $
     vwire metal4 $x $y $end
 }
 
-# Bring ON as far as OP
-reach l3 ON [lindex $span(l3,OP) 1]
+# Run ON as far as OP at both ends, the pair between two more VSS lines
+# that keep it clear of the switching nets above. The lines start right of
+# the input risers, away from the preamp's ON track, and meet the channel's
+# VSS line on a riser of their own.
+lassign $span(l3,OP) low high
+reach l3 ON $low
+reach l3 ON $high
+set x_guard [expr {$x_latch - 12.5}]
+foreach net {VSS_UPPER VSS_LOWER VSS} {
+    via 3 $x_guard $l3_track($net)
+    reach l3 $net $x_guard
+    reach l3 $net $high
+}
+vwire metal4 $x_guard $l3_track(VSS) $l3_track(VSS_LOWER)
 
 # Draw the latch's tracks as wide as the via pads, so that close vias of one
 # net leave no notch, and no shorter than the Metal3 minimum area
