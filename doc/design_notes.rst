@@ -472,6 +472,13 @@ margin for a level that lands in the latch's slow window, so any drawing can mee
 DEC now lies beside SY, which stays low or rises with DEC, and DECB beside SX. In that run the
 search's closest level decided in 1.89 ns.
 
+In the guarded drawing Y carries 0.6 fF more than X. Y's strips in row C and X's in row D reach
+the farther of their two tracks, beside VDDA strips for Y and the wider-spaced TAIL strips for X.
+The signal couplings of each pair agree within 0.25 fF. A drawing with X and Y on one track above
+row C and one below row D, crossing in the gate channel between three VSS lines, gave them 11.7 fF
+each, but X to Y rose to 2.2 fF, and the decision bench gave 1.825 ns below and 1.869 ns above
+the trip (tau 0.055 ns). It was not kept.
+
 The figures above are the sums of the Cw lines in the extracted netlist. OP still carries 2.3 fF
 more than ON. That difference lies in the preamp's output channel, where OP runs beside VSS and
 ON has no neighbour on its other side, and this drawing of the latch does not touch it.
