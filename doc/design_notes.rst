@@ -479,6 +479,12 @@ row C and one below row D, crossing in the gate channel between three VSS lines,
 each, but X to Y rose to 2.2 fF, and the decision bench gave 1.825 ns below and 1.869 ns above
 the trip (tau 0.055 ns). It was not kept.
 
+A drawing that carried DEC's and DECB's crossings of the gate channel on Metal5, where nothing
+runs beside them, cut DEC and DECB to 6.8 fF and SX and SY to 10.2 fF. The decision bench gave
+1.810 ns below and 1.862 ns above the trip (tau 0.059 ns). The two directions then lay 0.052 ns
+apart, and the slower one was slower than in the guarded drawing. SX had lost its coupling to
+DECB, which rises with SX on a decision above the trip. It was not kept.
+
 The figures above are the sums of the Cw lines in the extracted netlist. OP still carries 2.3 fF
 more than ON. That difference lies in the preamp's output channel, where OP runs beside VSS and
 ON has no neighbour on its other side, and this drawing of the latch does not touch it.
