@@ -459,8 +459,9 @@ In the columns drawing, rows A and B are packed together in columns, so that the
 in the two rows meet on one straight line, and the boost devices on XB and YB moved from row D to
 row B beside their drivers. SX and SY cross the axis like X and Y, while XB, SXD and DEC's drivers
 stay left of the axis and their partners right of it. XB and YB lost 4 fF, SXD and SYD 2.5 fF.
-The decision above the trip became 0.045 ns slower, because ON now ran 11 um beside ENABLE in the
-gate channel of rows C and D (2.6 fF), which rises as compare starts and kicks ON alone.
+The decision above the trip became 0.045 ns slower. The likely cause is that ON now ran 11 um
+beside ENABLE in the gate channel of rows C and D (2.6 fF). ENABLE rises when the latch is
+released and kicks ON alone.
 
 In the guarded drawing, OP and ON run side by side between two more VSS lines, each over the same
 length, below the switching nets of the gate channel. Its first version still had DEC beside SX in
@@ -468,7 +469,7 @@ the gate channel of rows A and B, over 4.3 um. SX rises as DEC falls on a decisi
 so that coupling worked against both. The decision bench stopped on that version with "DEC
 undecided (0.814 V) at 48.62 ns": one level of the trip search lay so close to the trip that DEC
 crossed half supply 2.56 ns after compare started, 0.06 ns after the capture. The bench has no
-margin for a level that lands in the latch's slow window, so any drawing can meet this by chance.
+margin for a level that lands that close, so another drawing can meet this by chance.
 DEC now lies beside SY, which stays low or rises with DEC, and DECB beside SX. In that run the
 search's closest level decided in 1.89 ns.
 
@@ -486,5 +487,6 @@ apart, and the slower one was slower than in the guarded drawing. SX had lost it
 DECB, which rises with SX on a decision above the trip. It was not kept.
 
 The figures above are the sums of the Cw lines in the extracted netlist. OP still carries 2.3 fF
-more than ON. That difference lies in the preamp's output channel, where OP runs beside VSS and
-ON has no neighbour on its other side, and this drawing of the latch does not touch it.
+more than ON, in its couplings to VSS and to the preamp's TAIL. The latch's part of both tracks is
+drawn alike, so the difference comes from the preamp's output channel, where OP runs beside VSS
+and ON has no track on its other side. This drawing of the latch does not touch that channel.
