@@ -705,8 +705,8 @@ foreach {name kind width length fingers gate drain source} $latch_devices {
 # device of the upper row, of the lower row or of both, centred on one line,
 # so that two gates of one net meet on one straight line. A device is given
 # by the terminal on its left strip (d or s) and the number of fingers on
-# its diffusion; a device drawn more than once splits its width evenly.
-# The pair is centred on the named device or on the gap marked "|".
+# its diffusion. A device drawn more than once splits its width evenly.
+# Both rows are centred on the named device.
 set x_latch 82.0
 set latch_gap 0.7
 proc half_width {entry} {
@@ -719,10 +719,6 @@ proc pack_rows {columns axis} {
     set placed {}
     set right {}
     foreach column $columns {
-        if {$column eq "|"} {
-            set centre [expr {$right + $latch_gap / 2.0}]
-            continue
-        }
         set half 0
         foreach entry $column {
             if {$entry ne "-"} {set half [expr {max($half, [half_width $entry])}]}
@@ -750,8 +746,8 @@ proc pack_rows {columns axis} {
 
 # Rows A and B: the second stage's NMOS, the output stage and the reset
 # buffers. SX's drains lie left of the axis and its gates right of it, and
-# SY the other way round; XB, SXD and DEC's drivers stay left, their
-# partners right, and the keeper's gates cross the axis.
+# SY the other way round. XB, SXD and DEC's drivers stay left and their
+# partners right, while the keeper's gates cross the axis.
 lassign [pack_rows {
     {- {M23 d 3}} {- {M36 s 1}} {{M45 s 1} {M46 s 1}} {{M41 s 2} {M42 d 1}} {- {M33 s 1}}
     {- {M37 s 1}} {{M32 d 1} {M29 s 1}} {- {M31 d 1}} {{M34 s 1} {M30 d 1}} {- {M39 d 1}}
