@@ -404,28 +404,33 @@ after ``signoff extract signoff/core.toml core``, and the decision times come fr
 with its wire estimates (4 fF on X, Y, SX and SY, 2 fF on DEC and DECB) gives 1.82 ns below and
 1.83 ns above the trip, with a regeneration time constant of 0.074 ns.
 
-==========  ==========  ==========  ===================================
-Net         First       Crossed     Largest parts, crossed
-==========  ==========  ==========  ===================================
-X           21.1 fF     10.7 fF     TAIL 2.3, VSS 2.1, Y 1.8, VDDA 1.7
-Y           19.3 fF     11.2 fF     VDDA 2.2, TAIL 2.0, VSS 1.9, X 1.8
-SX          14.0 fF     13.6 fF     SXD 2.5, HEAD 2.5, VSS 2.4, SY 2.0
-SY          13.5 fF     13.0 fF     SYD 2.5, HEAD 2.5, VSS 2.4, SX 2.0
-XB          11.8 fF     9.7 fF      VDDA 1.6, VSS 1.6, YB 1.3, SXD 1.3
-YB          10.5 fF     8.6 fF      VDDA 1.5, XB 1.3, SYD 1.3, VSS 1.2
-DEC         10.0 fF     9.9 fF      VSS 2.6, DECB 2.3, VDDA 1.8
-DECB        10.1 fF     9.9 fF      DEC 2.3, VSS 2.3, VDDA 1.6
-OP          25.7 fF     21.1 fF     preamp TAIL 6.4, ON 5.0, VSS 5.0
-ON          22.4 fF     19.1 fF     preamp TAIL 5.8, OP 5.0, VSS 3.3
-GP          43.8 fF     43.8 fF     VSS 20.4, BP 8.4, GN 7.0
-GN          37.6 fF     37.6 fF     VSS 16.0, BN 7.4, GP 7.0
-==========  ==========  ==========  ===================================
+==========  ==========  ==========  ==========  ==========
+Net         First       Crossed     Columns     Guarded
+==========  ==========  ==========  ==========  ==========
+X           21.1 fF     10.7 fF     11.1 fF     11.3 fF
+Y           19.3 fF     11.2 fF     11.7 fF     11.9 fF
+SX          14.0 fF     13.6 fF     11.1 fF     11.0 fF
+SY          13.5 fF     13.0 fF     10.9 fF     11.0 fF
+XB          11.8 fF     9.7 fF      5.8 fF      5.9 fF
+YB          10.5 fF     8.6 fF      5.9 fF      5.8 fF
+SXD         7.2 fF      6.8 fF      4.3 fF      4.3 fF
+SYD         7.0 fF      6.7 fF      4.2 fF      4.2 fF
+DEC         10.0 fF     9.9 fF      9.9 fF      9.9 fF
+DECB        10.1 fF     9.9 fF      9.9 fF      9.9 fF
+OP          25.7 fF     21.1 fF     21.6 fF     24.9 fF
+ON          22.4 fF     19.1 fF     21.6 fF     22.6 fF
+GP          43.8 fF     43.8 fF     43.8 fF     43.8 fF
+GN          37.6 fF     37.6 fF     37.6 fF     37.6 fF
+==========  ==========  ==========  ==========  ==========
 
 ====================  ==========  ==========  ==========
 Drawing               Below       Above       Tau
 ====================  ==========  ==========  ==========
 First                 1.835 ns    2.094 ns    0.180 ns
 Crossed               1.825 ns    1.849 ns    0.056 ns
+Columns               1.815 ns    1.894 ns    0.076 ns
+Guarded, SX by DEC    no result   no result   no result
+Guarded               1.827 ns    1.855 ns    0.049 ns
 ====================  ==========  ==========  ==========
 
 The first drawing missed the specification's 2 ns at slow, and its two directions lay 0.26 ns
@@ -449,3 +454,39 @@ The latch's input pair is no longer interleaved. Each half is one two-finger dev
 side of the axis, their centres 6.1 um apart, with a dummy outside each. The offset bench draws
 random mismatch only and cannot show what a gradient across the pair would add; it was not rerun
 for this drawing.
+
+In the columns drawing, rows A and B are packed together in columns, so that the gates of one net
+in the two rows meet on one straight line, and the boost devices on XB and YB moved from row D to
+row B beside their drivers. SX and SY cross the axis like X and Y, while XB, SXD and DEC's drivers
+stay left of the axis and their partners right of it. XB and YB lost 4 fF, SXD and SYD 2.5 fF.
+The decision above the trip became 0.045 ns slower. The likely cause is that ON now ran 11 um
+beside ENABLE in the gate channel of rows C and D (2.6 fF). ENABLE rises when the latch is
+released and kicks ON alone.
+
+In the guarded drawing, OP and ON run side by side between two more VSS lines, each over the same
+length, below the switching nets of the gate channel. Its first version still had DEC beside SX in
+the gate channel of rows A and B, over 4.3 um. SX rises as DEC falls on a decision above the trip,
+so that coupling worked against both. The decision bench stopped on that version with "DEC
+undecided (0.814 V) at 48.62 ns": one level of the trip search lay so close to the trip that DEC
+crossed half supply 2.56 ns after compare started, 0.06 ns after the capture. The bench has no
+margin for a level that lands that close, so another drawing can meet this by chance.
+DEC now lies beside SY, which stays low or rises with DEC, and DECB beside SX. In that run the
+search's closest level decided in 1.89 ns.
+
+In the guarded drawing Y carries 0.6 fF more than X. Y's strips in row C and X's in row D reach
+the farther of their two tracks, beside VDDA strips for Y and the wider-spaced TAIL strips for X.
+The signal couplings of each pair agree within 0.25 fF. A drawing with X and Y on one track above
+row C and one below row D, crossing in the gate channel between three VSS lines, gave them 11.7 fF
+each, but X to Y rose to 2.2 fF, and the decision bench gave 1.825 ns below and 1.869 ns above
+the trip (tau 0.055 ns). It was not kept.
+
+A drawing that carried DEC's and DECB's crossings of the gate channel on Metal5, where nothing
+runs beside them, cut DEC and DECB to 6.8 fF and SX and SY to 10.2 fF. The decision bench gave
+1.810 ns below and 1.862 ns above the trip (tau 0.059 ns). The two directions then lay 0.052 ns
+apart, and the slower one was slower than in the guarded drawing. SX had lost its coupling to
+DECB, which rises with SX on a decision above the trip. It was not kept.
+
+The figures above are the sums of the Cw lines in the extracted netlist. OP still carries 2.3 fF
+more than ON, in its couplings to VSS and to the preamp's TAIL. The latch's part of both tracks is
+drawn alike, so the difference comes from the preamp's output channel, where OP runs beside VSS
+and ON has no track on its other side. This drawing of the latch does not touch that channel.
