@@ -104,8 +104,10 @@ cellname create core
 load core
 
 # ---------------------------------------------------------------------------
-# Sampling capacitors CP and CN: unit cap_cmim in one row, ABBAABBA, with a
-# ring of shorted dummies on the kit's 9.4 um by 12.6 um pitch
+# Sampling capacitors CP and CN: unit cap_cmim in one row, ABBABAAB, with a
+# ring of shorted dummies on the kit's 9.4 um by 12.6 um pitch. The row
+# keeps one centroid and ends in one unit of each, so that CP and CN each
+# have one dummy beside them.
 set unit 7.65
 set pitch_x 9.4
 set pitch_y 13.6
@@ -113,7 +115,7 @@ set array_left 0.0
 set array_bottom 45.0
 set array_x0 [expr {$array_left + 7.0}]
 set array_y0 [expr {$array_bottom + 7.0}]
-set pattern {D D D D D D D D D D  D A B B A A B B A D  D D D D D D D D D D}
+set pattern {D D D D D D D D D D  D A B B A B A A B D  D D D D D D D D D D}
 
 proc unit_x {column} {
     global array_x0 pitch_x
@@ -140,10 +142,13 @@ set y_upper [expr {[unit_y 2] - 3.625 - 2.65}]
 set y_lower [expr {[unit_y 0] + 3.625 + 2.65}]
 
 # Top plates (TopMetal1) on buses in the channels: CP (A) up to GP, CN (B) down to GN
-hwire metal6 $y_upper [expr {[unit_x 1] - 1.0}] [expr {[unit_x 8] + 1.0}] 1.64
-hwire metal6 $y_lower [expr {[unit_x 2] - 1.0}] [expr {[unit_x 7] + 1.0}] 1.64
-hwire metal5 $y_upper [expr {[unit_x 1] - 0.5}] [expr {[unit_x 8] + 0.5}] 1.0
-hwire metal5 $y_lower [expr {[unit_x 2] - 0.5}] [expr {[unit_x 7] + 0.5}] 1.0
+foreach kind {A B} y [list $y_upper $y_lower] {
+    set units [lsearch -all [lrange $pattern 10 19] $kind]
+    set x1 [unit_x [lindex $units 0]]
+    set x2 [unit_x [lindex $units end]]
+    hwire metal6 $y [expr {$x1 - 1.0}] [expr {$x2 + 1.0}] 1.64
+    hwire metal5 $y [expr {$x1 - 0.5}] [expr {$x2 + 0.5}] 1.0
+}
 for {set column 1} {$column < 9} {incr column} {
     set x [unit_x $column]
     set y [unit_y 1]
@@ -189,7 +194,9 @@ rect metal6 $ring_left [expr {$ring_top - $ring_width}] $ring_right $ring_top
 rect metal6 $ring_left $ring_bottom [expr {$ring_left + $ring_width}] $ring_top
 rect metal6 [expr {$ring_right - $ring_width}] $ring_bottom $ring_right $ring_top
 
-# Bring GP and GN out on TopMetal2 and BP and BN on Metal4, below the array
+# Bring GP and GN out on TopMetal2 and BP and BN on Metal4, below the array.
+# GN's and BN's lines start at the upper bus as GP's and BP's do, so that
+# each pair of lines crosses the other's bus and lies alike over the units.
 set x_gp [unit_x 4]
 set x_gn [unit_x 5]
 set x_bp [expr {$x_mid - 0.5}]
@@ -200,9 +207,9 @@ via 4 $x_bp $y_upper
 via 4 $x_bn $y_lower
 set y_exit [expr {$ring_bottom - 3.0}]
 vwire metal7 $x_gp $y_upper $y_exit 2.0
-vwire metal7 $x_gn $y_lower $y_exit 2.0
+vwire metal7 $x_gn $y_upper $y_exit 2.0
 vwire metal4 $x_bp $y_upper $y_exit
-vwire metal4 $x_bn $y_lower $y_exit
+vwire metal4 $x_bn $y_upper $y_exit
 
 # ---------------------------------------------------------------------------
 # Switch strip below the array: transmission-gate columns, PMOS row on top
@@ -478,43 +485,51 @@ proc hang {name gencell x ytop width length gate left right gates strips} {
 set y_pair [expr {$y0 - 8.9}]
 set y_mirror [expr {$y0 - 22.6}]
 
-# VSS runs between GP and GN as a shield
-foreach {net k} {GP 0 VSS 1 GN 2 VFIX 3} {
-    set c1_track($net) [expr {$y0 - 6.0 - 0.5 * $k}]
+# GP and GN lie side by side between two VSS lines, the upper one a shield
+# from the phase tracks above. GN lies above GP, the order that leaves the
+# two gates' extracted loads closest.
+foreach {net k} {VSS_UPPER 0 GN 1 GP 2 VSS 3 VFIX 4} {
+    set c1_track($net) [expr {$y0 - 5.7 - 0.5 * $k}]
 }
 
-# TAIL runs between the outputs as a shield
-foreach {net k} {ON 0 TAIL 1 OP 2 VSS 3 VFIX 4 RTAIL 5 VBN 6 IBIAS 7 VDDA 8} {
+# Along the pair, ON and OP lie between TAIL lines, one above, one between
+# and one below them; past the pair, VSS lines continue the outer two
+foreach {net k} {TAIL 0 ON 1 TAIL_MIDDLE 2 OP 3 TAIL_LOWER 4 VSS 5 VFIX 6 RTAIL 7 VBN 8 IBIAS 9 VDDA 10} {
     set c2_track($net) [expr {$y_pair - 6.5 - 0.5 * $k}]
 }
+set c2_track(VSS_UPPER) $c2_track(TAIL)
+set c2_track(VSS_LOWER) $c2_track(TAIL_LOWER)
 foreach {net k} {VSS 0 TAIL 1 RTAIL 2 IBIAS 3 LT 4} {
     set c3_track($net) [expr {$y_mirror - 3.3 - 0.5 * $k}]
 }
 
-# Input pair: A is the GP half (drain ON), B the GN half (drain OP)
+# Input pair: A is the GP half (drain ON), B the GN half (drain OP). Units
+# alternate in direction, so that each drain strip faces the next unit's
+# drain and each tail strip the next unit's tail, the same for ON as for OP.
 set pair_pitch 1.4
 set pair {
     {pM14 clamp        1 0.13 GP  GP  GN}
     {pD1  sg13_lv_nmos 6 0.2  VSS VSS VSS}
-    {pM1a sg13_lv_nmos 6 0.2  GP  ON  TAIL}
+    {pM1a sg13_lv_nmos 6 0.2  GP  TAIL ON}
     {pM2a sg13_lv_nmos 6 0.2  GN  OP  TAIL}
-    {pM2b sg13_lv_nmos 6 0.2  GN  OP  TAIL}
+    {pM2b sg13_lv_nmos 6 0.2  GN  TAIL OP}
     {pM1b sg13_lv_nmos 6 0.2  GP  ON  TAIL}
-    {pM1c sg13_lv_nmos 6 0.2  GP  ON  TAIL}
+    {pM1c sg13_lv_nmos 6 0.2  GP  TAIL ON}
     {pM2c sg13_lv_nmos 6 0.2  GN  OP  TAIL}
-    {pM2d sg13_lv_nmos 6 0.2  GN  OP  TAIL}
+    {pM2d sg13_lv_nmos 6 0.2  GN  TAIL OP}
     {pM1d sg13_lv_nmos 6 0.2  GP  ON  TAIL}
     {pD2  sg13_lv_nmos 6 0.2  VSS VSS VSS}
-    {pM15 clamp        1 0.13 GN  GN  GP}
+    {pM15 clamp        1 0.13 GN  GP  GN}
     {pM12 sg13_lv_nmos 6 0.2  VFIX VFIX RTAIL}
 }
 # A clamp's gate pad faces down and is tied to its own drain on Metal1, so
-# both its strips go up to the GP and GN tracks and none comes down to C2
-proc clamp {name x ytop width left right} {
+# both its strips go up to the GP and GN tracks and none comes down to C2.
+# The two clamps are mirror images, each drain on the outer side.
+proc clamp {name x ytop width gate left right} {
     global c1_track
     mos $name sg13_lv_nmos $x [expr {$ytop - $width / 2.0}] w $width l 0.13 nf 1 guard 0 topc 0 botc 1 viagate 0
-    set xl [x_of $name left]
-    rect metal1 [expr {$xl - 0.13}] [expr {[y_of $name gate] - 0.105}] [expr {$xl + 0.13}] [expr {$ytop - $width + 0.1}]
+    if {$left eq $gate} {set xd [x_of $name left]} else {set xd [x_of $name right]}
+    rect metal1 [expr {$xd - 0.13}] [expr {[y_of $name gate] - 0.105}] [expr {$xd + 0.13}] [expr {$ytop - $width + 0.1}]
     foreach side {left right} net [list $left $right] {
         set xs [x_of $name $side]
         vwire metal2 $xs [y_of $name $side] $c1_track($net)
@@ -528,7 +543,7 @@ foreach device $pair {
     lassign $device name gencell width length gate left right
     set x [expr {$x_mid + ($index - 3.5) * $pair_pitch}]
     if {$gencell eq "clamp"} {
-        clamp $name $x $y_pair $width $left $right
+        clamp $name $x $y_pair $width $gate $left $right
     } else {
         hang $name $gencell $x $y_pair $width $length $gate $left $right c1 c2
     }
@@ -537,6 +552,18 @@ foreach device $pair {
 set pair_left [expr {$x_mid - 5.5 * $pair_pitch - 0.8}]
 set pair_right [expr {$x_mid + 6.5 * $pair_pitch + 0.8}]
 tap_strip p $pair_left $pair_right [expr {$y_pair + 0.9}]
+
+# Run ON's strips on past their track as far as OP's, so that both outputs
+# have the same length of Metal1 over the substrate
+foreach device $pair {
+    lassign $device name gencell width length gate left right
+    foreach side {left right} net [list $left $right] {
+        if {$net eq "ON"} {
+            set xs [x_of $name $side]
+            rect metal1 [expr {$xs - 0.13}] [expr {$c2_track(OP) - 0.13}] [expr {$xs + 0.13}] $c2_track(ON)
+        }
+    }
+}
 
 # Gate limit beside the clamps, mirrored about the pair's centre so that GP
 # and GN get the same wiring. Each PMOS has its middle strip on its own gate
@@ -634,8 +661,23 @@ foreach net {BP BN} x [list $x_bp $x_bn] {
 }
 riser [expr {$x_mid - 2.0}] ON {gap c2}
 riser [expr {$x_mid + 2.0}] OP {gap c2}
-riser [expr {$x_mid + 6.5}] VFIX {gap c1 c2}
+
+# Run the phase tracks that end between GP's and GN's risers on past GN's,
+# so that both risers cross the same lines
+foreach {table net} {top FB top FBB top FIXB bottom FB bottom FBB bottom FIX} {
+    reach $table $net [expr {$x_gn + 0.5}]
+}
+
+# Take VFIX out of the gap on the axis, where it passes GP and GN alike
+riser $x_mid VFIX {gap c2}
+
+# Replica's gate, tail and bias
+riser [expr {$x_mid + 6.5}] VFIX {c1 c2}
 riser [expr {$x_mid - 3.3}] TAIL {c2 c3}
+foreach net {TAIL_MIDDLE TAIL_LOWER} {
+    via 3 [expr {$x_mid - 3.3}] $c2_track($net)
+    reach c2 $net [expr {$x_mid - 3.3}]
+}
 riser [expr {$x_mid + 8.4}] RTAIL {c2 c3}
 riser [expr {$x_mid - 9.5}] IBIAS {c2 c3}
 
@@ -1080,6 +1122,10 @@ foreach y [list $strip_ptap [expr {$y_pair + 0.9}] [expr {$y_mirror + 1.0}]] {
     stack 1 4 $x_vss $y
 }
 riser $x_vss VSS {c1 c2 c3}
+foreach {table net} {c1 VSS_UPPER c2 VSS_UPPER c2 VSS_LOWER} {
+    via 3 $x_vss [set ${table}_track($net)]
+    reach $table $net $x_vss
+}
 vwire metal3 $x_vss [expr {$y_pair + 0.9}] $c1_track(VSS) 0.29
 vwire metal4 $x_vss $vss_top $c3_track(VSS)
 
@@ -1178,6 +1224,32 @@ foreach {name net dx} {pR1 ON 14.0 pR2 OP 15.5} {
     via 1 $x $strip_ntap
 }
 rect metal1 [expr {$strip_right + 0.5}] [expr {$strip_ntap - 0.13}] [expr {$x_mid + 15.8}] [expr {$strip_ntap + 0.13}]
+
+# ---------------------------------------------------------------------------
+# Even out the spans in the preamp's channels: ON and OP equally far, the
+# TAIL lines as far as the pair's outer tail strips, the VSS lines beside ON
+# and OP on to the latch, and the upper VSS line about GP and GN as far as
+# the lower one
+lassign $span(c2,ON) on_left on_right
+lassign $span(c2,OP) op_left op_right
+set x_left [expr {min($on_left, $op_left)}]
+set x_right [expr {max($on_right, $op_right)}]
+foreach net {ON OP} {
+    reach c2 $net $x_left
+    reach c2 $net $x_right
+}
+lassign $span(c2,TAIL) tail_left tail_right
+foreach net {TAIL_MIDDLE TAIL_LOWER} {
+    reach c2 $net $tail_left
+    reach c2 $net $tail_right
+}
+foreach net {VSS_UPPER VSS_LOWER} {
+    reach c2 $net [expr {$tail_right + 0.5}]
+    reach c2 $net [expr {$x_right + 0.5}]
+}
+foreach x $span(c1,VSS) {
+    reach c1 VSS_UPPER $x
+}
 
 # ---------------------------------------------------------------------------
 # Ports, each labelled on a shape of this cell
