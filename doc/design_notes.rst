@@ -490,3 +490,94 @@ The figures above are the sums of the Cw lines in the extracted netlist. OP stil
 more than ON, in its couplings to VSS and to the preamp's TAIL. The latch's part of both tracks is
 drawn alike, so the difference comes from the preamp's output channel, where OP runs beside VSS
 and ON has no track on its other side. This drawing of the latch does not touch that channel.
+
+Balance of the gates' and outputs' wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With AZ_DIS the drawn core missed the az_dis_raw row by far. Its raw trip lay 3.0 mV on
+average above the one that the stored offset predicts, and all 26 samples that finished lay
+outside 0.5 mV. The cause was the difference between the wiring of GP and of GN. GP carried
+6.2 fF more than GN, 4.4 fF of it to VSS, and 1.1 fF to FIX that GN did not have. In the raw
+reading FIX switches every cycle, so that coupling and the uneven loads turn its edges into a
+difference on the gates. Four parts of the drawing were uneven:
+
+- The capacitor row ABBAABBA ended in a CP unit at both ends, each beside a dummy, and GP's
+  bus ran over seven pitches against GN's five.
+- In the preamp's gate channel GP lay 0.8 um below the FIX track over 15 um, with nothing
+  between them, while GN had VSS above it and VFIX below it.
+- GP's riser crossed three phase tracks above the switch strip and three below it that
+  ended before GN's riser, and VFIX's track in the strip's gap ran on past GN's riser to
+  VFIX's own.
+- OP lay beside the channel's VSS track while ON had no track on its other side, and OP's
+  strips ran 1 um further on Metal1 to their track than ON's.
+
+The redrawn core keeps both pairs mirror-equal:
+
+- The capacitor row is ABBABAAB. It keeps one centroid and ends in one unit of CP and one of
+  CN, so that each has one dummy beside it, and both buses run over six pitches. GN's
+  TopMetal2 line and BN's Metal4 line start at the upper bus as GP's and BP's do, so that
+  each gate's line crosses the other gate's bus.
+- GP and GN lie side by side in the gate channel between two VSS lines, the upper one a
+  shield from the phase tracks. GN lies above GP. In the other order GP kept 0.2 fF more
+  to VSS than GN.
+- The phase tracks that ended between the risers run on past GN's, and VFIX leaves the gap
+  on the axis.
+- Along the pair, ON and OP lie between TAIL lines, one above, one between and one below
+  them, and VSS lines continue the outer two past the pair. The pair's units alternate in
+  direction, so that each drain strip faces the next unit's drain, and ON's strips run on
+  Metal1 as far as OP's track. The two clamps are drawn as mirror images.
+
+Couplings in fF, as the sums of the Cw lines between two nets in build/extracted/core.spice
+after ``signoff extract signoff/core.toml core``:
+
+======================  ==========  ==========  ==========  ==========
+Coupling                GP before   GN before   GP after    GN after
+======================  ==========  ==========  ==========  ==========
+Total                   43.80       37.64       43.32       43.38
+VSS                     20.39       15.96       18.16       18.21
+Own bottom plate        8.42        7.39        7.87        7.89
+Other gate              6.99        6.99        10.50       10.50
+Opposite output         2.50        2.53        2.49        2.49
+VFIX                    1.98        2.68        1.88        2.00
+FIX                     1.11        0.05        0.07        0.07
+FIXB, FB, FBB           0.45        0.30        0.44        0.40
+AZA, AZAB, CMP, CMPB    0.37        0.28        0.30        0.29
+======================  ==========  ==========  ==========  ==========
+
+======================  ==========  ==========  ==========  ==========
+Coupling                OP before   ON before   OP after    ON after
+======================  ==========  ==========  ==========  ==========
+Total                   24.87       22.56       26.35       26.44
+VSS                     8.56        6.89        8.25        8.31
+TAIL                    6.39        5.83        6.14        6.26
+Other output            5.49        5.49        7.16        7.16
+======================  ==========  ==========  ==========  ==========
+
+The raw error in the offset bench at typical (``signoff sim signoff/droop.toml offset
+--corner tt -j 2``, 30 samples, and the same bench on a scratch configuration of the drawing
+before) is the raw trip less the predicted one, referred to the rail:
+
+==============================  ==============  ==============
+Figure                          Before          After
+==============================  ==============  ==============
+mean, sigma                     +3.00, 0.70 mV  -0.47, 0.84 mV
+worst                           4.11 mV         2.63 mV
+samples outside 0.5 mV          26 of 26        17 of 28
+samples 1 and 2                 3.14, 2.40 mV   1.37, 1.26 mV
+offset sigma after auto-zero    1.74 mV         1.61 mV
+alpha                           0.583 to 0.590  0.570 to 0.577
+==============================  ==============  ==============
+
+Alpha fell by 2% because the coupling between GP and GN, which counts twice, rose by 3.5 fF
+where the two gates' lines now lie side by side.
+
+When FIX opens, the gates' difference stepped by -6.6 to -7.1 mV before and steps by +0.45
+to +1.0 mV after, in every sample of the raw reading. The error left grows with the sample's
+stored offset. A line fitted to the 28 samples gives 0.31 times the predicted shift less
+0.41 mV, with 0.29 mV scattered about it, where the drawing before gave 0.26 times plus
+3.10 mV. With every capacitor on GP and GN taken out of the new extraction (a scratch
+configuration, samples 1 and 2) the error is 0.80 and 0.91 mV, with those on OP and ON taken
+out instead 0.80 and 1.03 mV, and on the schematic (``--schematic``) 0.69 and 0.63 mV. The
+even wiring on the gates and the outputs still adds to the error, and the row stays open with
+the switching error that ``signoff/pending`` lists. A sample number is not the same draw in two drawings, because the
+draws follow the order of the devices in the extracted netlist, which moves with the
+drawing. Two samples after and four before stopped with "DEC undecided" or found no raw trip.
