@@ -47,6 +47,7 @@ def main():
     print(f"raw_expected_mv = {to_rail_mv(expected):.4f}")
     print(f"raw_error_mv = {abs(to_rail_mv(moved - expected)):.4f}")
     print(f"offset_mv = {to_rail_mv(result['trip'] - vth):.4f}")
+    print(f"undecided_captures = {len(normal.undecided) + len(raw.undecided)}")
 
 
 if __name__ == "__main__":

@@ -19,17 +19,20 @@ def main():
     rail = threshold(CODE)
 
     # Direct trip on VMON through the divider
-    direct = find_trip(AnalogBench("direct", CODE, test=False).run, centre=rail, spread=SPREAD, step=STEP)
+    direct_bench = AnalogBench("direct", CODE, test=False)
+    direct = find_trip(direct_bench.run, centre=rail, spread=SPREAD, step=STEP)
     print(f"direct trip {direct['trip']:.6f} V at the rail", flush=True)
 
     # Pad trip at divided scale through the tester's 1 kOhm
-    pad = find_trip(AnalogBench("pad", CODE, test=True).run, centre=rail * DIVIDER_RATIO,
+    pad_bench = AnalogBench("pad", CODE, test=True)
+    pad = find_trip(pad_bench.run, centre=rail * DIVIDER_RATIO,
                     spread=SPREAD * DIVIDER_RATIO, step=STEP * DIVIDER_RATIO)
     scaled = pad["trip"] / DIVIDER_RATIO
     print(f"pad trip {pad['trip']:.6f} V at the pad, {scaled:.6f} V at the rail", flush=True)
 
     print(f"direct_error_mv = {(direct['trip'] - rail) * 1e3:.4f}")
     print(f"trip_delta_mv = {abs(scaled - direct['trip']) * 1e3:.4f}")
+    print(f"undecided_captures = {len(direct_bench.undecided) + len(pad_bench.undecided)}")
 
 
 if __name__ == "__main__":
