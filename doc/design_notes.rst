@@ -109,6 +109,55 @@ place of the NAND SR latch. The decision bench now gives 1.90 ns and a regenerat
 constant of 0.10 ns at slow. Within about 0.1 mV of the trip, the second stage's kickback can
 let the first stage reverse after the capture; DEC is still a clean level at 8.75 ns.
 
+Boost cut off near the trip
+---------------------------
+The latch's boost tail (110 uA) ran through two series NMOS gated by XB and YB, so that it
+stopped once a decision was made. Near the trip, the second stage lifts SX and SY together at
+the strobe, XB and YB both fall and the boost stops while the first stage has not yet decided.
+Its regeneration then ran on the 80 uA tail alone, and levels a few microvolts from the trip
+left DEC undecided at the capture edge. The boost is now switched by ENABLE alone and runs from
+the strobe to the next reset, which costs about 33 uW. With the two series devices removed, the
+decision bench gives these figures at slow:
+
+=====================================  ==============  ==============  ============
+Run                                    Below           Above           Tau
+=====================================  ==============  ==============  ============
+Schematic, boost cut by XB and YB      not recorded    not recorded    not recorded
+Schematic, boost on ENABLE             1.726 ns        1.754 ns        0.044 ns
+Extracted, boost cut by XB and YB      1.827 ns        1.855 ns        0.049 ns
+Extracted, boost on ENABLE             1.762 ns        1.843 ns        0.049 ns
+=====================================  ==============  ==============  ============
+
+Only the slower direction was recorded for the schematic with the boost cut off, 1.806 ns.
+
+The schematic rows come from ``signoff sim signoff/core.toml decision --corner slow --schematic``
+and the extracted ones from the same command without ``--schematic``. Two other mends were tried
+in scratch runs of the flat schematic netlist and not kept: DEC's drivers as C-elements (series
+devices gated by SXD and XB) decided in 2.03 ns with a time constant of 0.20 ns, and both changes
+together in 1.89 ns below and 1.95 ns above the trip.
+
+Second stage ahead of the first near the trip
+---------------------------------------------
+Both stages of the latch are released by the same edge. Within some microvolts of the trip the
+first stage has almost no differential when the second stage regenerates, so the second stage
+decides on its own asymmetry. Its kickback through the input devices' gate-drain capacitance then
+pushes the first stage the other way, and the first stage overturns the second about 1 ns after
+the strobe. DEC shows a runt of 0.3 to 0.7 V after the strobe and then its real edge. A bisection
+on the extracted core at slow with a 45% clock, each level after one 20 mV above, gave DEC between
+20% and 80% of VDDA at the capture edge over about 12 uV of VSIG, and a last DEC edge up to
+2.65 ns after compare started. Outside that window DEC is settled at the capture edge.
+
+The sequencer's capture flop resolves such a level either way, as it would for any comparator at
+its trip. The core benches therefore read DEC at half supply at the capture edge, print a note for
+every capture between 20% and 80% of the supply and report the count as undecided_captures; they
+used to stop on the first one. Releasing the second stage later, or an SR stage after X and Y that
+holds while both are low, would remove the runt; neither is done, because both cost decision time
+that the slow corner does not have.
+
+The same bisection shows how far one cycle remembers the last. After a level 20 mV above, the
+trip moved 0.43 mV against the staircase trip on the extracted core (0.38 mV the other way on the
+schematic), which is the plates' residue that the settling row measures.
+
 RST must reach VDDA
 -------------------
 With VDDD at 1.08 V and VDDA at 1.32 V, the new latch stayed latched in reset, because its
