@@ -227,14 +227,19 @@ the project's answer.
        at ENABLE, leaving a runt pulse on DEC.
      - high
      - The offset bench draws every device's mismatch, so the latch's share is in the offset
-       sigma. A runt on DEC near the trip point has no bench of its own yet.
-     - ``offset_sigma``; the runt case is not covered.
+       sigma. The runt was found by a bisection to the trip on the extracted core: within about
+       12 uV of the trip the second stage decides first and is overturned about 1 ns after the
+       strobe, and XB and YB both falling also cut the boost tail. The boost now runs on ENABLE
+       alone. The runt itself is not mended (design notes, "Second stage ahead of the first near
+       the trip").
+     - ``offset_sigma``; the core benches print ``undecided_captures``. No row judges the runt.
    * - 22
      - Decision time: 1.81 ns on the schematic without wire loads, over the 1.75 ns target,
        leaves little for the drawn core's wiring.
      - high
-     - Not mended: 1.833 ns with the schematic's wire estimates at slow. The drawn core's
-       figure is judged directly (see the design notes, "Decision time at the slow corner").
+     - Mended with the boost kept on through compare: 1.754 ns on the schematic without wire
+       estimates and 1.843 ns on the extracted core at slow. The 1.75 ns target with the wire
+       estimates is still missed (design notes, "Boost cut off near the trip").
      - ``decision_time`` on the extracted core in both configurations.
    * - 23
      - The latch's tail may lack headroom at VDDA 1.08 V with OP and ON near 0.72 V.
@@ -246,9 +251,11 @@ the project's answer.
      - The latch's reset kicks OP and ON while FB stores the offset, so the stored offset
        could carry the sign of the last decision (hysteresis).
      - medium
-     - The trips bench takes each trip on a rising staircase of decisions only. A trip
-       approached from both sides has no bench yet.
-     - Not covered.
+     - The trips bench takes each trip on a rising staircase of decisions only. A bisection
+       with each level after one 20 mV above moved the trip by 0.43 mV on the extracted core at
+       slow, which is the plates' residue of the ``settling`` row rather than the sign of the
+       last decision. A trip approached from both sides has no bench in CI.
+     - Not covered by a row; the residue by ``settling``.
    * - 25
      - The strobe comes from RST on VDDD and CMP through the drivers, so its spacing moves
        with the supplies and the duty cycle; VDDD could droop with the monitored rail.
