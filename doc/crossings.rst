@@ -45,13 +45,13 @@ the runs with ``make crossings`` (``python3 crossings/run.py``, which calls
      - ohm
      - met on the schematic (at most 1000)
    * - ss_cold
-     - leakage
-     - 
-     - 
-     - failed: no value
+     - tap_leakage
+     - 0.047232
+     - uV
+     - met on the schematic (at most 100)
    * - ss_cold
      - decision_time
-     - 1.761
+     - 1.7454
      - ns
      - met on the schematic (at most 2)
    * - ss_cold
@@ -81,7 +81,7 @@ the runs with ``make crossings`` (``python3 crossings/run.py``, which calls
      - met on the schematic (at most 100)
    * - ff_hot_low
      - decision_time
-     - 1.6855
+     - 1.6791
      - ns
      - met on the schematic (at most 2)
    * - ff_hot_low
@@ -105,13 +105,13 @@ the runs with ``make crossings`` (``python3 crossings/run.py``, which calls
      - ohm
      - met on the schematic (at most 1000)
    * - ss_passives_bcs
-     - leakage
-     - 
-     - 
-     - failed: no value
+     - tap_leakage
+     - 0.043148
+     - uV
+     - met on the schematic (at most 100)
    * - ss_passives_bcs
      - decision_time
-     - 1.7405
+     - 1.7189
      - ns
      - met on the schematic (at most 2)
    * - ss_passives_bcs
@@ -141,7 +141,7 @@ the runs with ``make crossings`` (``python3 crossings/run.py``, which calls
      - met on the schematic (at most 100)
    * - ff_passives_wcs
      - decision_time
-     - 1.6407
+     - 1.649
      - ns
      - met on the schematic (at most 2)
    * - ff_passives_wcs
@@ -171,7 +171,7 @@ the runs with ``make crossings`` (``python3 crossings/run.py``, which calls
      - met on the schematic (at most 100)
    * - vddd_low
      - decision_time
-     - 1.6302
+     - 1.6271
      - ns
      - met on the schematic (at most 2)
    * - vddd_low
@@ -201,7 +201,7 @@ the runs with ``make crossings`` (``python3 crossings/run.py``, which calls
      - met on the schematic (at most 100)
    * - vdda_low
      - decision_time
-     - 1.7058
+     - 1.6864
      - ns
      - met on the schematic (at most 2)
    * - vdda_low

@@ -26,6 +26,15 @@ times: the solver rejected a step after the co-simulator had already advanced. T
 finished, but an error line voids it. The trips bench now runs at the default tolerance;
 its trips come from the preamp output at 3 mV either side of each threshold.
 
+On the extracted core the trips bench stopped with the same error at slow, at 3.104 us of
+3.55 us, also at the default tolerance. With a 10 ps output delay, the co-simulation model
+shortens the solver's step to place an output that Icarus made inside the step, and when the
+solver cut that shortened step again, Icarus was already past the new time. The model's output
+delay is now 100 ps, close to the clock-to-output of the sequencer's flops, so that every output
+falls within one 100 ps step of its cause and no step is shortened for it. The same deck then
+ran to its end (``ngspice -b`` on a copy of the slow run's folder) and gave the trips within
+0.33 mV.
+
 Gates above VDDA + 0.2 V after a full-scale rail step
 -----------------------------------------------------
 With the rail held at 0 V at code 15 and then stepped to 1.32 V, GN reaches 1.54 V at
