@@ -26,6 +26,15 @@ times: the solver rejected a step after the co-simulator had already advanced. T
 finished, but an error line voids it. The trips bench now runs at the default tolerance;
 its trips come from the preamp output at 3 mV either side of each threshold.
 
+On the extracted core the trips bench stopped with the same error at slow, at 3.104 us of
+3.55 us, also at the default tolerance. With a 10 ps output delay, the co-simulation model
+shortens the solver's step to place an output that Icarus made inside the step, and when the
+solver cut that shortened step again, Icarus was already past the new time. The model's output
+delay is now 100 ps, close to the clock-to-output of the sequencer's flops, so that every output
+falls within one 100 ps step of its cause and no step is shortened for it. The same deck then
+ran to its end (``ngspice -b`` on a copy of the slow run's folder) and gave the trips within
+0.33 mV.
+
 Gates above VDDA + 0.2 V after a full-scale rail step
 -----------------------------------------------------
 With the rail held at 0 V at code 15 and then stepped to 1.32 V, GN reaches 1.54 V at
@@ -108,6 +117,55 @@ equalized in reset, which saved about 0.1 ns, and DEC is driven directly with a 
 place of the NAND SR latch. The decision bench now gives 1.90 ns and a regeneration time
 constant of 0.10 ns at slow. Within about 0.1 mV of the trip, the second stage's kickback can
 let the first stage reverse after the capture; DEC is still a clean level at 8.75 ns.
+
+Boost cut off near the trip
+---------------------------
+The latch's boost tail (110 uA) ran through two series NMOS gated by XB and YB, so that it
+stopped once a decision was made. Near the trip, the second stage lifts SX and SY together at
+the strobe, XB and YB both fall and the boost stops while the first stage has not yet decided.
+Its regeneration then ran on the 80 uA tail alone, and levels a few microvolts from the trip
+left DEC undecided at the capture edge. The boost is now switched by ENABLE alone and runs from
+the strobe to the next reset, which costs about 33 uW. With the two series devices removed, the
+decision bench gives these figures at slow:
+
+=====================================  ==============  ==============  ============
+Run                                    Below           Above           Tau
+=====================================  ==============  ==============  ============
+Schematic, boost cut by XB and YB      not recorded    not recorded    not recorded
+Schematic, boost on ENABLE             1.726 ns        1.754 ns        0.044 ns
+Extracted, boost cut by XB and YB      1.827 ns        1.855 ns        0.049 ns
+Extracted, boost on ENABLE             1.762 ns        1.843 ns        0.049 ns
+=====================================  ==============  ==============  ============
+
+Only the slower direction was recorded for the schematic with the boost cut off, 1.806 ns.
+
+The schematic rows come from ``signoff sim signoff/core.toml decision --corner slow --schematic``
+and the extracted ones from the same command without ``--schematic``. Two other mends were tried
+in scratch runs of the flat schematic netlist and not kept: DEC's drivers as C-elements (series
+devices gated by SXD and XB) decided in 2.03 ns with a time constant of 0.20 ns, and both changes
+together in 1.89 ns below and 1.95 ns above the trip.
+
+Second stage ahead of the first near the trip
+---------------------------------------------
+Both stages of the latch are released by the same edge. Within some microvolts of the trip the
+first stage has almost no differential when the second stage regenerates, so the second stage
+decides on its own asymmetry. Its kickback through the input devices' gate-drain capacitance then
+pushes the first stage the other way, and the first stage overturns the second about 1 ns after
+the strobe. DEC shows a runt of 0.3 to 0.7 V after the strobe and then its real edge. A bisection
+on the extracted core at slow with a 45% clock, each level after one 20 mV above, gave DEC between
+20% and 80% of VDDA at the capture edge over about 12 uV of VSIG, and a last DEC edge up to
+2.65 ns after compare started. Outside that window DEC is settled at the capture edge.
+
+The sequencer's capture flop resolves such a level either way, as it would for any comparator at
+its trip. The core benches therefore read DEC at half supply at the capture edge, print a note for
+every capture between 20% and 80% of the supply and report the count as undecided_captures; they
+used to stop on the first one. Releasing the second stage later, or an SR stage after X and Y that
+holds while both are low, would remove the runt; neither is done, because both cost decision time
+that the slow corner does not have.
+
+The same bisection shows how far one cycle remembers the last. After a level 20 mV above, the
+trip moved 0.43 mV against the staircase trip on the extracted core (0.38 mV the other way on the
+schematic), which is the plates' residue that the settling row measures.
 
 RST must reach VDDA
 -------------------
