@@ -551,8 +551,8 @@ and ON has no track on its other side. This drawing of the latch does not touch 
 
 Balance of the gates' and outputs' wiring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-With AZ_DIS the drawn core missed the az_dis_raw row by far. Its raw trip lay 3.0 mV on
-average above the one that the stored offset predicts, and all 26 samples that finished lay
+With AZ_DIS the drawn core missed the az_dis_raw row by far. Its raw trip lay 3.4 mV on
+average above the one that the stored offset predicts, and all 28 samples that finished lay
 outside 0.5 mV. The cause was the difference between the wiring of GP and of GN. GP carried
 6.2 fF more than GN, 4.4 fF of it to VSS, and 1.1 fF to FIX that GN did not have. In the raw
 reading FIX switches every cycle, so that coupling and the uneven loads turn its edges into a
@@ -604,10 +604,10 @@ AZA, AZAB, CMP, CMPB    0.37        0.28        0.30        0.29
 ======================  ==========  ==========  ==========  ==========
 Coupling                OP before   ON before   OP after    ON after
 ======================  ==========  ==========  ==========  ==========
-Total                   24.87       22.56       26.35       26.44
-VSS                     8.56        6.89        8.25        8.31
+Total                   24.93       22.60       26.40       26.51
+VSS                     8.60        6.91        8.26        8.34
 TAIL                    6.39        5.83        6.14        6.26
-Other output            5.49        5.49        7.16        7.16
+Other output            5.55        5.55        7.24        7.24
 ======================  ==========  ==========  ==========  ==========
 
 The raw error in the offset bench at typical (``signoff sim signoff/droop.toml offset
@@ -617,25 +617,26 @@ before) is the raw trip less the predicted one, referred to the rail:
 ==============================  ==============  ==============
 Figure                          Before          After
 ==============================  ==============  ==============
-mean, sigma                     +3.00, 0.70 mV  -0.47, 0.84 mV
-worst                           4.11 mV         2.63 mV
-samples outside 0.5 mV          26 of 26        17 of 28
-samples 1 and 2                 3.14, 2.40 mV   1.37, 1.26 mV
-offset sigma after auto-zero    1.74 mV         1.61 mV
-alpha                           0.583 to 0.590  0.570 to 0.577
+mean, sigma                     +3.37, 0.54 mV  -0.20, 0.89 mV
+worst                           4.23 mV         2.51 mV
+samples outside 0.5 mV          28 of 28        16 of 30
+samples 1 and 2                 4.11, 2.63 mV   2.29, 0.34 mV
+offset sigma after auto-zero    1.89 mV         1.70 mV
+alpha                           0.583 to 0.594  0.570 to 0.584
 ==============================  ==============  ==============
 
-Alpha fell by 2% because the coupling between GP and GN, which counts twice, rose by 3.5 fF
-where the two gates' lines now lie side by side.
+Alpha fell by 2%. The coupling between GP and GN, which counts twice, rose by 3.5 fF, 2.4 fF
+of it where the two gates' lines now lie side by side in the gate channel.
 
-When FIX opens, the gates' difference stepped by -6.6 to -7.1 mV before and steps by +0.45
-to +1.0 mV after, in every sample of the raw reading. The error left grows with the sample's
-stored offset. A line fitted to the 28 samples gives 0.31 times the predicted shift less
-0.41 mV, with 0.29 mV scattered about it, where the drawing before gave 0.26 times plus
-3.10 mV. With every capacitor on GP and GN taken out of the new extraction (a scratch
-configuration, samples 1 and 2) the error is 0.80 and 0.91 mV, with those on OP and ON taken
-out instead 0.80 and 1.03 mV, and on the schematic (``--schematic``) 0.69 and 0.63 mV. The
-even wiring on the gates and the outputs still adds to the error, and the row stays open with
-the switching error that ``signoff/pending`` lists. A sample number is not the same draw in two drawings, because the
-draws follow the order of the devices in the extracted netlist, which moves with the
-drawing. Two samples after and four before stopped with "DEC undecided" or found no raw trip.
+When FIX opens, the gates' difference stepped by -6.6 to -7.2 mV before and steps by +0.40
+to +0.85 mV after, in every sample of the raw reading. The error left grows with the sample's
+stored offset. A line fitted to the 30 samples gives 0.31 times the predicted shift less
+0.17 mV, with 0.37 mV scattered about it, where the drawing before gave 0.23 times plus
+3.37 mV. With every capacitor on GP and GN taken out of the new extraction (a scratch
+configuration, samples 1 and 2) the error is 1.89 and 0.34 mV, with those on OP and ON taken
+out instead 1.83 and 0.23 mV, against 2.29 and 0.34 mV with all of them. Sample 1, whose
+stored offset predicts a shift of 6.0 mV, stays outside the row either way. The row stays
+open, with the switching error that ``signoff/pending`` lists. A sample number is not the
+same draw in two drawings, because the draws follow the netlist order (see "Mismatch means
+depend on netlist order"), and Magic orders the extracted devices by the drawing. Two samples
+of the drawing before found no raw trip.
