@@ -105,7 +105,7 @@ load core
 
 # ---------------------------------------------------------------------------
 # Sampling capacitors CP and CN: unit cap_cmim in one row, ABBABAAB, with a
-# ring of shorted dummies on the kit's 9.4 um by 12.6 um pitch. The row
+# ring of shorted dummies on a 9.4 um by 13.6 um pitch. The row
 # keeps one centroid and ends in one unit of each, so that CP and CN each
 # have one dummy beside them.
 set unit 7.65
