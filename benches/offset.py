@@ -12,7 +12,7 @@ from prodaz.trip import TripError  # noqa: E402
 
 CODE = 7
 SPREAD = 3e-3
-STEP = 0.2e-3
+STEP = 0.3e-3
 RAW_STEP = 0.1e-3
 
 
@@ -24,7 +24,7 @@ def main():
     print(f"searching the trip at code {CODE}, VTH {vth:.4f} V", flush=True)
     result = find_trip(normal.run, centre=vth, spread=SPREAD, step=STEP)
     print(f"trip {result['trip']:.6f} V after {result['staircases']} staircases, "
-          f"monotonic {result['monotonic']}", flush=True)
+          f"estimate {result['estimate']:.6f} V, monotonic {result['monotonic']}", flush=True)
 
     # Gain and alpha from the seeding run at VTH -/+ SPREAD
     alpha = (normal.gate_step(0, 1) - normal.gate_step(0, 0)) / (2 * 2 * SPREAD)
