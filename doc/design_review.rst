@@ -295,8 +295,10 @@ the project's answer.
 
 Status
 ------
-Every finding has its test or run in CI. Three of the project's own rows that cover them are
-not met yet and stand in ``signoff/pending`` with their figures: ``gate_clamp`` (finding 9),
-``settling`` (finding 11) and ``az_dis_raw`` (R2-1). Their causes are in the design notes. The
-decision bench prints the regeneration time constant (0.10 ns at slow, finding 7) and the
+Every finding has its test or run in CI, except the parts that the table marks as not
+covered (the runt of finding 21, the two-sided trip of finding 24 and the stress of finding 26). Two of the project's own rows that
+cover them are not met on the extracted core and stand in ``signoff/pending`` with their
+figures: ``settling`` (finding 11) and ``az_dis_raw`` (R2-1), each with three recorded attempts.
+``gate_clamp`` (finding 9) is met at every corner by the gate limit. The decision bench prints
+the regeneration time constant (0.041 ns at slow on the extracted core, finding 7) and the
 margin between DEC settling and its capture (finding 8).
