@@ -51,7 +51,7 @@ the runs with ``make crossings`` (``python3 crossings/run.py``, which calls
      - met on the schematic (at most 100)
    * - ss_cold
      - decision_time
-     - 1.7454
+     - 1.7611
      - ns
      - met on the schematic (at most 2)
    * - ss_cold
@@ -81,7 +81,7 @@ the runs with ``make crossings`` (``python3 crossings/run.py``, which calls
      - met on the schematic (at most 100)
    * - ff_hot_low
      - decision_time
-     - 1.6791
+     - 1.6854
      - ns
      - met on the schematic (at most 2)
    * - ff_hot_low
@@ -111,7 +111,7 @@ the runs with ``make crossings`` (``python3 crossings/run.py``, which calls
      - met on the schematic (at most 100)
    * - ss_passives_bcs
      - decision_time
-     - 1.7189
+     - 1.7405
      - ns
      - met on the schematic (at most 2)
    * - ss_passives_bcs
@@ -141,7 +141,7 @@ the runs with ``make crossings`` (``python3 crossings/run.py``, which calls
      - met on the schematic (at most 100)
    * - ff_passives_wcs
      - decision_time
-     - 1.649
+     - 1.6408
      - ns
      - met on the schematic (at most 2)
    * - ff_passives_wcs
@@ -171,7 +171,7 @@ the runs with ``make crossings`` (``python3 crossings/run.py``, which calls
      - met on the schematic (at most 100)
    * - vddd_low
      - decision_time
-     - 1.6271
+     - 1.6302
      - ns
      - met on the schematic (at most 2)
    * - vddd_low
@@ -201,7 +201,7 @@ the runs with ``make crossings`` (``python3 crossings/run.py``, which calls
      - met on the schematic (at most 100)
    * - vdda_low
      - decision_time
-     - 1.6864
+     - 1.7058
      - ns
      - met on the schematic (at most 2)
    * - vdda_low

@@ -118,32 +118,45 @@ place of the NAND SR latch. The decision bench now gives 1.90 ns and a regenerat
 constant of 0.10 ns at slow. Within about 0.1 mV of the trip, the second stage's kickback can
 let the first stage reverse after the capture; DEC is still a clean level at 8.75 ns.
 
-Boost cut off near the trip
----------------------------
-The latch's boost tail (110 uA) ran through two series NMOS gated by XB and YB, so that it
-stopped once a decision was made. Near the trip, the second stage lifts SX and SY together at
-the strobe, XB and YB both fall and the boost stops while the first stage has not yet decided.
-Its regeneration then ran on the 80 uA tail alone, and levels a few microvolts from the trip
-left DEC undecided at the capture edge. The boost is now switched by ENABLE alone and runs from
-the strobe to the next reset, which costs about 33 uW. With the two series devices removed, the
-decision bench gives these figures at slow:
+Boost kept on through compare, not kept
+---------------------------------------
+The latch's boost tail (110 uA) runs through two series NMOS gated by XB and YB, so that it
+stops once the second stage has decided. Near the trip, the second stage lifts SX and SY
+together at the strobe, XB and YB both fall, and the boost stops while the first stage has not
+decided yet. Switching the boost by ENABLE alone, from the strobe to the next reset, was tried.
+With the two series devices removed, the decision bench gave these figures at slow:
 
 =====================================  ==============  ==============  ============
 Run                                    Below           Above           Tau
 =====================================  ==============  ==============  ============
 Schematic, boost cut by XB and YB      not recorded    not recorded    not recorded
 Schematic, boost on ENABLE             1.726 ns        1.754 ns        0.044 ns
-Extracted, boost cut by XB and YB      1.827 ns        1.855 ns        0.049 ns
-Extracted, boost on ENABLE             1.762 ns        1.843 ns        0.049 ns
+Extracted, boost cut by XB and YB      1.825 ns        1.858 ns        0.049 ns
+Extracted, boost on ENABLE             1.766 ns        1.833 ns        0.041 ns
 =====================================  ==============  ==============  ============
 
-Only the slower direction was recorded for the schematic with the boost cut off, 1.806 ns.
+Only the slower direction was recorded for the schematic with the boost cut off, 1.806 ns. The
+schematic rows come from ``signoff sim signoff/core.toml decision --corner slow --schematic``
+and the extracted ones from the same command without ``--schematic``. Both extracted rows are on
+the drawing with the gates' balanced wiring.
 
-The schematic rows come from ``signoff sim signoff/core.toml decision --corner slow --schematic``
-and the extracted ones from the same command without ``--schematic``. Two other mends were tried
-in scratch runs of the flat schematic netlist and not kept: DEC's drivers as C-elements (series
+The change was taken back, because the latch then decided wrongly at fast: the latch_supplies
+bench (VDDA 1.32 V, VDDD 1.08 V) gave 7 wrong or lost decisions of 8, against none with the boost
+cut. After the second stage has decided, its kickback through the input devices' gate-drain
+capacitance pushes the first stage the other way, and a first stage that keeps its full tail
+then regenerates against the second stage and overturns it. With the boost cut, the first stage
+is too weak to do so and the second stage's decision stands. Two other mends were tried in
+scratch runs of the flat schematic netlist and not kept: DEC's drivers as C-elements (series
 devices gated by SXD and XB) decided in 2.03 ns with a time constant of 0.20 ns, and both changes
 together in 1.89 ns below and 1.95 ns above the trip.
+
+The same kickback shows in the latch_supplies deck run at fast with both supplies at 1.32 V (a
+scratch copy of the signoff run's deck): with the boost cut, cycles 1 and 2, each a 1 mV level
+after a 10 mV level of the other sign at the latch's input, are decided wrongly, and three
+decisions of 8 are lost in the next reset. Referred to VSIG through the preamp's gain of about
+3 and the capacitive division, 1 mV at the latch's input is about 0.3 mV. No row covers this
+case. The offset and trips benches approach each trip on rising staircases, where each level
+follows one just below it, and see it only as part of their trip.
 
 Second stage ahead of the first near the trip
 ---------------------------------------------
@@ -152,9 +165,12 @@ first stage has almost no differential when the second stage regenerates, so the
 decides on its own asymmetry. Its kickback through the input devices' gate-drain capacitance then
 pushes the first stage the other way, and the first stage overturns the second about 1 ns after
 the strobe. DEC shows a runt of 0.3 to 0.7 V after the strobe and then its real edge. A bisection
-on the extracted core at slow with a 45% clock, each level after one 20 mV above, gave DEC between
-20% and 80% of VDDA at the capture edge over about 12 uV of VSIG, and a last DEC edge up to
-2.65 ns after compare started. Outside that window DEC is settled at the capture edge.
+on the extracted core at slow with a 45% clock, each level after one 20 mV above, with the boost
+kept on through compare (the change above, not kept), gave DEC between 20% and 80% of VDDA at
+the capture edge over about 12 uV of VSIG, and a last DEC edge up to 2.65 ns after compare
+started. Outside that window DEC is settled at the capture edge. With the boost cut, as drawn,
+the offset bench on the extracted core stopped on such a capture in 12 of 30 samples at tt
+before the benches read DEC at half supply.
 
 The sequencer's capture flop resolves such a level either way, as it would for any comparator at
 its trip. The core benches therefore read DEC at half supply at the capture edge, print a note for
@@ -172,6 +188,8 @@ RST must reach VDDA
 With VDDD at 1.08 V and VDDA at 1.32 V, the new latch stayed latched in reset, because its
 reset switch is weak. VDDD equals VDDA by specification, so this does not arise in use, and the
 datasheet says so.
+The latch now makes its own RST and RSTB on VDDA, and the latch_supplies row holds it with the
+two supplies 0.24 V apart either way.
 
 Mismatch means depend on netlist order
 --------------------------------------

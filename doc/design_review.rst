@@ -219,27 +219,32 @@ the project's answer.
      - high
      - Every decision of the decision bench follows a far one of the other sign, at 1 mV and
        4 mV beyond the trip, and the offset bench takes each trip from decisions with every
-       device's mismatch, the latch's included.
+       device's mismatch, the latch's included. The latch alone at fast with both supplies at
+       1.32 V decides a 1 mV level at its input after a 10 mV level of the other sign wrongly,
+       through the second stage's kickback (design notes, "Boost kept on through compare, not
+       kept"); that case is not mended.
      - ``decision_time`` (which fails on a wrong or repeated decision), ``offset_sigma`` at
-       every corner, ``function`` at every corner.
+       every corner, ``function`` at every corner; the case at fast is not covered.
    * - 21
      - The latch's offset (0.5/0.13 um cross NMOS) is not budgeted, and XB and YB may both fall
        at ENABLE, leaving a runt pulse on DEC.
      - high
      - The offset bench draws every device's mismatch, so the latch's share is in the offset
-       sigma. The runt was found by a bisection to the trip on the extracted core: within about
-       12 uV of the trip the second stage decides first and is overturned about 1 ns after the
-       strobe, and XB and YB both falling also cut the boost tail. The boost now runs on ENABLE
-       alone. The runt itself is not mended (design notes, "Second stage ahead of the first near
-       the trip").
+       sigma. The runt was found by a bisection to the trip on the extracted core: within some
+       microvolts of the trip the second stage decides first, and XB and YB both falling cut
+       the boost tail. A boost on ENABLE alone was tried and taken back, because the first stage
+       then overturned the second and decided wrongly at fast. The runt is not mended (design
+       notes, "Boost kept on through compare, not kept" and "Second stage ahead of the first
+       near the trip").
      - ``offset_sigma``; the core benches print ``undecided_captures``. No row judges the runt.
    * - 22
      - Decision time: 1.81 ns on the schematic without wire loads, over the 1.75 ns target,
        leaves little for the drawn core's wiring.
      - high
-     - Mended with the boost kept on through compare: 1.754 ns on the schematic without wire
-       estimates and 1.843 ns on the extracted core at slow. The 1.75 ns target with the wire
-       estimates is still missed (design notes, "Boost cut off near the trip").
+     - Not mended: the extracted core decides in 1.858 ns at slow, within the specification's
+       2 ns, and the 1.75 ns target for the schematic with wire estimates is missed. A boost kept
+       on through compare reached 1.754 ns on the schematic and was taken back (design notes,
+       "Boost kept on through compare, not kept").
      - ``decision_time`` on the extracted core in both configurations.
    * - 23
      - The latch's tail may lack headroom at VDDA 1.08 V with OP and ON near 0.72 V.
@@ -296,9 +301,10 @@ the project's answer.
 Status
 ------
 Every finding has its test or run in CI, except the parts that the table marks as not
-covered (the runt of finding 21, the two-sided trip of finding 24 and the stress of finding 26). Two of the project's own rows that
+covered (the case at fast of finding 20, the runt of finding 21, the two-sided trip of finding 24
+and the stress of finding 26). Two of the project's own rows that
 cover them are not met on the extracted core and stand in ``signoff/pending`` with their
 figures: ``settling`` (finding 11) and ``az_dis_raw`` (R2-1), each with three recorded attempts.
 ``gate_clamp`` (finding 9) is met at every corner by the gate limit. The decision bench prints
-the regeneration time constant (0.041 ns at slow on the extracted core, finding 7) and the
+the regeneration time constant (0.049 ns at slow on the extracted core, finding 7) and the
 margin between DEC settling and its capture (finding 8).

@@ -709,8 +709,10 @@ set latch_devices {
     M19 nmos 0.5  0.13 1  X        Y        TAIL
     M20 nmos 2.2  0.13 1  RESET    X        Y
     M21 pmos 1    0.13 1  RESET_B  Y        X
-    M22 nmos 6    0.13 1  ENABLE   TAIL     BOOST
-    M25 nmos 22   1    11 VBN      BOOST    VSS
+    M22 nmos 6    0.13 1  ENABLE   TAIL     BOOST1
+    M23 nmos 6    0.13 1  XB       BOOST1   BOOST2
+    M24 nmos 6    0.13 1  YB       BOOST2   BOOST3
+    M25 nmos 22   1    11 VBN      BOOST3   VSS
     M26 pmos 8    0.13 1  SENSE_B  HEAD     VDDA
     M27 pmos 6    0.13 1  X        SX       HEAD
     M28 pmos 6    0.13 1  Y        SY       HEAD
@@ -789,9 +791,9 @@ proc pack_rows {columns axis} {
 # SY the other way round. XB, SXD and DEC's drivers stay left and their
 # partners right, while the keeper's gates cross the axis.
 lassign [pack_rows {
-    {- {M36 s 1}} {{M45 s 1} {M46 s 1}} {{M41 s 2} {M42 d 1}} {- {M33 s 1}}
+    {- {M23 d 3}} {- {M36 s 1}} {{M45 s 1} {M46 s 1}} {{M41 s 2} {M42 d 1}} {- {M33 s 1}}
     {- {M37 s 1}} {{M32 d 1} {M29 s 1}} {- {M31 d 1}} {{M34 s 1} {M30 d 1}} {- {M39 d 1}}
-    {- {M35 d 1}} {{M43 s 2} {M44 s 1}} {{M47 d 1} {M48 d 1}} {- {M36 d 1}}
+    {- {M35 d 1}} {{M43 s 2} {M44 s 1}} {{M47 d 1} {M48 d 1}} {- {M36 d 1}} {- {M24 s 3}}
     {{M1 s 2} {M2 s 1}} {{M9 s 2} {M10 s 1}} {{M3 s 1} {M4 s 1}} {{M7 s 2} {M8 s 2}}
     {{M5 s 1} {M6 s 1}}
 } M31] row_a row_b
@@ -877,7 +879,7 @@ set bottom [track_list l1 [expr {$y_row_a - 1.3}] -0.5 {
 }]
 set y_row_b [expr {$bottom - 1.3}]
 set bottom [track_list l2b [expr {$y_row_b - [row_height $row_b] - 0.7}] -0.5 {
-    {SXD SX SY SYD RELEASE ENABLE RESET SENSE_B RESET_B} {DEC XB YB DECB} FOOT
+    {SXD SX SY SYD RELEASE ENABLE RESET SENSE_B RESET_B} {BOOST1 DEC XB YB DECB BOOST3} FOOT BOOST2
 }]
 set ptap_b [expr {$bottom - 0.8}]
 set ntap_c [expr {$ptap_b - 1.4}]
@@ -895,11 +897,11 @@ set bottom [track_list l3 [expr {$y_row_c - 1.3}] -0.5 {
 }]
 set y_row_d [expr {$bottom - 1.3}]
 set bottom [track_list l4d [expr {$y_row_d - [row_height $row_d] - 0.7}] -0.5 {
-    Y TAIL X {BOOST COMPARE}
+    Y TAIL X {BOOST1 COMPARE}
 }]
 set ptap_d [expr {$bottom - 0.8}]
 set y_row_e [expr {$ptap_d - 0.8 - 0.5 * 2 - 0.7 - [row_height $row_e]}]
-track_list l4e [expr {$y_row_e + [row_height $row_e] + 0.7}] 0.5 {BOOST COMPARE TAIL}
+track_list l4e [expr {$y_row_e + [row_height $row_e] + 0.7}] 0.5 {BOOST3 COMPARE TAIL}
 set l5_track(VBN) [expr {$y_row_e - 1.3}]
 
 # One latch device: gate pads toward its gate channel, joined and taken to
@@ -1006,14 +1008,15 @@ foreach {net offset levels} {
     SY        0.7  {l1 l2b l2c}
     X        -1.0  {l2c l3 l4d}
     Y         1.0  {l2c l3 l4d}
-    RELEASE  10.22 {l0 l1 l2b}
-    ENABLE   11.945 {l0 l1 l2b l3}
-    RESET    13.155 {l0 l1 l2b l3}
-    SENSE_B  14.875 {l0 l2b l3}
-    RESET_B  16.07  {l0 l2b l3}
+    RELEASE  12.45 {l0 l1 l2b}
+    ENABLE   14.175 {l0 l1 l2b l3}
+    RESET    15.385 {l0 l1 l2b l3}
+    SENSE_B  17.105 {l0 l2b l3}
+    RESET_B  18.3  {l0 l2b l3}
     TAIL      0.0  {l4d l4e}
     COMPARE   8.3  {l4d l4e}
-    BOOST    -8.3  {l4d l4e}
+    BOOST1   -8.3  {l2b l4d}
+    BOOST3   10.6  {l2b l4e}
 } {
     riser [expr {$x_latch + $offset}] $net $levels
 }
@@ -1046,11 +1049,11 @@ foreach {tap x1 x} [list $ptap_b $b_left $x_latch_vss $ntap_a $a_left $x_latch_v
     rect metal1 [expr {$x - 0.2}] [expr {$tap - 0.13}] [expr {$x1 + 0.1}] [expr {$tap + 0.13}]
 }
 
-# Row C's tap meets the VDDA spine 0.8 um below the tap or the CMP track,
-# whichever is lower, since CMP crosses the spine just below the tap
+# Row C's tap meets the VDDA spine 0.8 um lower, clear of the CMP track
+# that crosses the spine at the tap's height
 stack 1 4 $x_latch_vss $ptap_b
 stack 1 4 $x_latch_vdda $ntap_a
-set y_tie_c [expr {min($ntap_c, $bottom_track(CMP)) - 0.8}]
+set y_tie_c [expr {$ntap_c - 0.8}]
 stack 1 4 $x_latch_vdda $y_tie_c
 vwire metal1 $x_latch_vdda $y_tie_c $ntap_c 0.26
 stack 1 4 $x_latch_vss $ptap_d

@@ -12,7 +12,7 @@ T {input pair 3 um2 for 3.2 mV sigma} -400 80 0 0 0.2 0.2 {}
 T {X and Y: cross-coupled inverters, PMOS carries the tail and sets the reset level} -400 -360 0 0 0.2 0.2 {}
 T {NMOS 0.5u on the tail node, so the losing node never drops below the tail} -400 -60 0 0 0.2 0.2 {}
 T {RESET equalizes X and Y through a deliberately weak switch} 100 -360 0 0 0.2 0.2 {}
-T {boost 110 uA from the strobe to the reset, kept on by ENABLE alone so that a slow decision still regenerates} 100 380 0 0 0.2 0.2 {}
+T {boost 110 uA from the strobe until XB or YB falls} 100 380 0 0 0.2 0.2 {}
 T {second stage: header on at the strobe, PMOS inputs biased as the latch PMOS} 700 -520 0 0 0.2 0.2 {}
 T {SX and SY equalized in reset, so they start near the NMOS threshold} 700 180 0 0 0.2 0.2 {}
 T {XB and YB skewed low, footed by ENABLE so they draw nothing in reset} 1300 -520 0 0 0.2 0.2 {}
@@ -136,10 +136,20 @@ C {lab_pin.sym} 220 -250 0 1 {name=l84 lab=VDDA}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M22 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l85 lab=TAIL}
 C {lab_pin.sym} 280 100 0 0 {name=l86 lab=ENABLE}
-C {lab_pin.sym} 320 130 0 1 {name=l87 lab=BOOST}
+C {lab_pin.sym} 320 130 0 1 {name=l87 lab=BOOST1}
 C {lab_pin.sym} 320 100 0 1 {name=l88 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 250 0 0 {name=M23 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 220 0 1 {name=l89 lab=BOOST1}
+C {lab_pin.sym} 280 250 0 0 {name=l90 lab=XB}
+C {lab_pin.sym} 320 280 0 1 {name=l91 lab=BOOST2}
+C {lab_pin.sym} 320 250 0 1 {name=l92 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=M24 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 370 0 1 {name=l93 lab=BOOST2}
+C {lab_pin.sym} 280 400 0 0 {name=l94 lab=YB}
+C {lab_pin.sym} 320 430 0 1 {name=l95 lab=BOOST3}
+C {lab_pin.sym} 320 400 0 1 {name=l96 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 550 0 0 {name=M25 l=1u w=22u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 520 0 1 {name=l97 lab=BOOST}
+C {lab_pin.sym} 320 520 0 1 {name=l97 lab=BOOST3}
 C {lab_pin.sym} 280 550 0 0 {name=l98 lab=VBN}
 C {lab_pin.sym} 320 580 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 320 550 0 1 {name=l100 lab=VSS}
