@@ -442,18 +442,18 @@ decision: decision_ns                 not run     1.878       not run
 Without the limit the same tree gave 1.882 ns at slow in the decision bench. The drawn core
 holds both devices beside the clamp (see "Gate limit in the drawn core").
 
-On the extracted core, with the latch's boost on ENABLE and the balanced wiring of the gates,
-the three rows read as follows (``signoff sim signoff/droop.toml BENCH --corner CORNER``, the
-offset bench with ``--samples 30``). The gate limit meets gate_clamp at every corner, and
+On the extracted core, with the balanced wiring of the gates,
+the three rows read as follows in ``signoff run signoff/droop.toml`` (the offset bench with 30
+samples a corner; az_dis_raw is judged at tt alone). The gate limit meets gate_clamp at every corner, and
 settling and az_dis_raw stay open in ``signoff/pending``.
 
 ====================================  ==========  ==========  ==========
 Figure                                tt          slow        fast
 ====================================  ==========  ==========  ==========
-channel: gate_room_mv                 42.8        55.2        83.5
-trips: settling_mv                    0.494       0.430       0.749
-offset: raw_error_mv, worst of 30     2.51        4.34        1.49
-offset: samples outside 0.5 mV        16          22          4
+channel: gate_room_mv                 51.6        66.2        96.6
+trips: settling_mv                    0.929       0.643       0.758
+offset: raw_error_mv, worst of 30     2.51        4.34        0.91
+offset: samples outside 0.5 mV        20          26          9
 ====================================  ==========  ==========  ==========
 
 Alpha and gain on the extracted wiring

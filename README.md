@@ -22,27 +22,32 @@ tester can read the raw offset against the cancelled one.
 
 ## Results
 
-Figures from `signoff run signoff/droop.toml` on the schematics (every block as transistors,
-with estimated wire loads; the sequencer co-simulated in Icarus, or its gate netlist on the
-kit's standard-cell transistors in the power bench). Corners: tt (1.2 V, 27 C), slow (ss,
-1.08 V, 0 C, worst-case passives), fast (ff, 1.32 V, 110 C, best-case passives).
+Figures from `signoff run signoff/droop.toml` with the comparator core extracted from its
+layout (Magic, wiring capacitance) and every other block as transistors on its schematic; the
+sequencer is co-simulated in Icarus, or runs as its gate netlist on the kit's standard-cell
+transistors in the start-up and power benches. The loop and noise benches break into the core
+and run on its schematic leaves. Corners: tt (1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case
+passives), fast (ff, 1.32 V, 110 C, best-case passives). `signoff run signoff/core.toml` signs
+off the drawn core alone: DRC clean, LVS matched, 8750 um2, decision time 1.859 ns at slow
+on the extracted netlist (SIGNOFF PASS).
 
 | Row | Limit | Result | Worst at | Status |
 |---|---|---|---|---|
 | Wrong decisions, whole channel (75 decisions, deep droop, rail at 0 V and 1.32 V) | 0 | 0 at every corner | all | met |
-| Flag latency, 20 mV step, codes 0 and 15 | 3 cycles | 2.48 cycles | all | met |
+| Flag latency, 20 mV step, codes 0 and 15 | 3 cycles | 2.49 cycles | all | met |
 | False flags, code change included | 0 | 0 | all | met |
-| Trip-point error, 16 codes | 6 mV | 2.47 mV | tt | met |
-| Offset sigma after auto-zero, 30 samples | 4 mV (stretch 2) | 1.14 / 1.00 / 1.61 mV | tt / slow / fast | met, stretch met |
-| Decision time, 1 mV beyond the trip, 45% clock | 2 ns | 1.90 ns (regeneration 0.10 ns) | slow | met |
-| Test-mode trip against the direct trip | 1.5 mV | 0.83 mV | slow | met |
-| Auto-zero loop phase margin (common mode has no crossover) | 60 deg | 112 deg | slow | met |
-| Start-up false flags / FLAG after reset release | 0 / 4 cycles | 0 / 3.13 cycles | all | met |
-| Power at typical | 700 uW | 455 uW | tt | met |
-| Input noise, .noise estimate | 0.6 mV rms (stretch) | 0.37 mV rms | fast | met |
-| Gates below VDDA + 0.2 V (own row) | room 0 mV | -123 mV | tt | open |
-| Plate settling at the threshold (own row) | 0.2 mV | 0.32 mV | tt | open |
-| Raw-offset trip with AZ_DIS against the stored offset (own row) | 0.5 mV | 1.19 mV | tt | open |
+| Trip-point error, 16 codes | 6 mV | 1.34 mV (tt), 2.30 mV at fast (own row) | tt | met |
+| Offset sigma after auto-zero, 30 samples | 4 mV (stretch 2) | 1.66 / 1.52 / 2.22 mV | tt / slow / fast | met, stretch missed at fast |
+| Decision time, 1 mV beyond the trip, 45% clock | 2 ns | 1.86 ns (regeneration 0.049 ns) | slow | met |
+| Test-mode trip against the direct trip | 1.5 mV | 1.03 mV | slow | met |
+| Auto-zero loop phase margin (common mode has no crossover) | 60 deg | 113.5 deg | slow | met |
+| Start-up false flags / FLAG after reset release | 0 / 4 cycles | 0 / 3.46 cycles | slow | met |
+| Power at typical | 700 uW | 474 uW | tt | met |
+| Input noise, .noise estimate | 0.6 mV rms (stretch) | 0.35 mV rms | fast | met |
+| Gates below VDDA + 0.2 V (own row) | room 0 mV | 51.6 mV room | tt | met |
+| Latch decisions with VDDA and VDDD 0.24 V apart (own row) | 0 | 0 | slow, fast | met |
+| Plate settling at the threshold (own row) | 0.2 mV | 0.93 mV | tt | open |
+| Raw-offset trip with AZ_DIS against the stored offset (own row) | 0.5 mV | 2.51 mV | tt | open |
 | Model agreement, logic bench and reset test, sequencer flow | | not built | | pending |
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Until then, every row that is not met
@@ -63,8 +68,8 @@ package's tests):
 
     make test
 
-The whole sign-off, as CI runs it on every corner (17 minutes and 116 CPU minutes on 8 cores
-in the last run):
+The whole sign-off, as CI runs it on every corner (29 minutes on 8 cores in the last run, whose
+benches took 178 minutes of single-thread run time, the offset bench 71 of them):
 
     .ci/run
 
