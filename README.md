@@ -68,8 +68,8 @@ package's tests):
 
     make test
 
-The whole sign-off, as CI runs it on every corner (29 minutes on 8 cores in the last run, whose
-benches took 178 minutes of single-thread run time, the offset bench 71 of them):
+The whole sign-off, as CI runs it on every corner (22 minutes on 8 cores in the last run, whose
+benches took 136 minutes of single-thread run time, the offset bench 60 of them):
 
     .ci/run
 
