@@ -35,6 +35,12 @@ falls within one 100 ps step of its cause and no step is shortened for it. The s
 ran to its end (``ngspice -b`` on a copy of the slow run's folder) and gave the trips within
 0.33 mV.
 
+In the sign-off run with the latch's boost kept on through compare (since taken back), the
+trips bench at fast stopped at 3.003 us with "Timestep too small", with no cause in ngspice's
+log. With the boost cut again, ``signoff sim signoff/droop.toml trips --corner fast`` and two
+whole sign-off runs finished. The cause was not found, so the bench may meet it again on
+another drawing.
+
 Gates above VDDA + 0.2 V after a full-scale rail step
 -----------------------------------------------------
 With the rail held at 0 V at code 15 and then stepped to 1.32 V, GN reaches 1.54 V at
