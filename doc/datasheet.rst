@@ -70,7 +70,8 @@ Normal operation is the default after reset. TEST = 1 routes PAD through the sam
 of VDIV, so a tester can drive the comparator directly at divided scale. Drive PAD with 7/8 of
 the rail level that you want to test. The pad path differs from the rail path only in its source
 impedance, and the test-mode trip lies within 1.5 mV (at the rail) of the direct trip at every
-corner with a 1 kOhm tester source.
+corner with a 1 kOhm tester source and 0.5 pF on PAD. More capacitance on PAD takes the pad trip
+further below the direct trip, so keep the pad's own capacitance small.
 
 AZ_DIS = 1 replaces the feedback phase FB by FIX, which ties both gates to the fixed bias VFIX.
 The comparator then shows the pair's raw offset, and the difference between the raw and the
@@ -172,8 +173,11 @@ Two of the project's own rows are open and stand in ``signoff/pending`` with thr
 attempts each (``doc/attempts``). The plates settle within 0.64 to 0.93 mV of their sources when
 FB opens, against the 0.2 mV intended, because the gates' common level settles through the
 loads and the switches in about 4 to 5 ns. Near the trip point this residue is small, and the
-trip-point rows are met. The raw-offset reading with AZ_DIS lies up to 2.5 mV (tt) from the
-offset that auto-zero stores, against 0.5 mV intended. The offset sigma at fast misses the
+trip-point rows are met. After a large rail step it is not. At the slow corner the first
+decision after the rail steps from 1.32 V to 20 mV below the threshold, or from 0 V to 20 mV
+above it, just before auto-zero starts, is wrong, so FLAG rises or clears one decision later.
+The decision after it is right. The raw-offset reading with AZ_DIS lies up to 2.5 mV (tt) from
+the offset that auto-zero stores, against 0.5 mV intended. The offset sigma at fast misses the
 2 mV stretch goal.
 
 Comparator model

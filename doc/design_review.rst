@@ -301,11 +301,31 @@ the project's answer.
        early in FB is the next attempt.
      - *own* rows ``settling`` and ``az_dis_raw`` in ``signoff/pending``.
 
+Later finding
+-------------
+One case was found later, in a simulation outside CI for which the project has no bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Answer
+     - Covered by
+   * - 30
+     - Slow corner: first decision after rail steps from 1.32 V to 20 mV below the
+       threshold, or from 0 V to 20 mV above, just before auto-zero, is wrong.
+     - moderate
+     - The datasheet states it.
+     - Not covered; ``settling``, its cause.
+
 Status
 ------
 Every finding has its test or run in CI, except the parts that the table marks as not
-covered (the case at fast of finding 20, the runt of finding 21, the two-sided trip of finding 24
-and the stress of finding 26). Two of the project's own rows that
+covered (the case at fast of finding 20, the runt of finding 21, the two-sided trip of finding 24,
+the stress of finding 26 and the case of finding 30). Two of the project's own rows that
 cover them are not met on the extracted core and stand in ``signoff/pending`` with their
 figures: ``settling`` (finding 11) and ``az_dis_raw`` (R2-1), each with three recorded attempts.
 ``gate_clamp`` (finding 9) is met at every corner by the gate limit. The decision bench prints

@@ -47,13 +47,13 @@ rows open after three recorded attempts each.
 
 | Row | Limit | tt / slow / fast | Source | Status |
 |---|---|---|---|---|
-| Wrong decisions, whole channel (75 decisions, deep droop, rail at 0 V and 1.32 V) | 0 | 0 / 0 / 0 | extracted core | met |
+| Wrong decisions, whole channel (75 decisions of the scripted sequence, rail steps 5 ns into a cycle) | 0 | 0 / 0 / 0 | extracted core | met |
 | Flag latency, 20 mV step, codes 0 and 15 | 3 cycles | 2.49 at every corner | extracted core | met |
 | False flags, code change included | 0 | 0 / 0 / 0 | extracted core | met |
 | Trip-point error, 16 codes | 6 mV | 1.34 (tt); own row 1.34 / 0.33 / 2.30 | extracted core | met |
 | Offset sigma after auto-zero, 30 samples | 4 mV (stretch 2) | 1.66 / 1.52 / 2.22 mV | extracted core | met, stretch missed at fast |
 | Decision time, 1 mV beyond the trip, 45% clock | 2 ns | 1.859 ns (slow) | extracted core | met |
-| Test-mode trip against the direct trip | 1.5 mV | 0.72 / 1.03 / 0.65 mV | extracted core | met |
+| Test-mode trip against the direct trip, 1 kOhm and 0.5 pF on PAD | 1.5 mV | 0.72 / 1.03 / 0.65 mV | extracted core | met |
 | Auto-zero loop phase margin | 60 deg | 116.8 / 113.5 / 128.4 deg | schematic leaves | met |
 | Start-up false flags | 0 | 0 / 0 / 0 | extracted core, gate-level sequencer | met |
 | FLAG after reset release | 4 cycles | 3.18 / 3.46 / 3.16 | extracted core, gate-level sequencer | met |
