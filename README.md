@@ -102,9 +102,10 @@ them as its logic bench:
 
     make logic
 
-The whole sign-off, as CI runs it on every corner (27 minutes on 8 cores in the last run, whose
-benches took 141 minutes of single-thread run time, the offset bench 57 of them, and the
-planted faults 2.5 minutes more on 8 cores):
+The whole sign-off, as CI runs it on every corner (37 minutes on 8 cores in the CI run of
+48e83aa, whose benches took 190 minutes of single-thread run time, the offset bench 77 of them,
+and the planted faults 3.6 minutes more on 8 cores; the run of 16a4722 on the same machine took
+27 minutes and 141):
 
     .ci/run
 
